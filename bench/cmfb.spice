@@ -1,0 +1,20 @@
+* tatune cmfb: one common-mode loop broken with Middlebrook's method
+
+vdd    vdd   0  {vdd}
+vtune  vtune 0  {vtune}
+vtest  test  0  0
+x1     ip in voutp voutn vtune test osc vcm vdd 0 tatune
+
+ep     dp    0  vol='v(vcm)'
+en     dn    0  vol='v(vcm)'
+rsp    dp    ip 1k
+rsn    dn    in 1k
+
+cloadp voutp 0  2p
+cloadn voutn 0  2p
+
+.control
+ac dec 20 1k 1g
+write cmfb.raw all
+.endc
+.end

@@ -1,0 +1,425 @@
+# ------------------------------------------------------------------
+# bench.py  Tuned transistor benches run under signoff
+# ------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, trim
+from .model import Ladder
+from .raw import read_traces
+
+ROOT = Path(__file__).resolve().parents[1]
+RIPPLE_EDGE = 770.7e3
+VTUNE_LOW = 0.55
+VTUNE_HEADROOM = 0.05
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"^(error|fatal)|timestep too small|simulation interrupted|could not", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------
+# One ngspice run in the signoff folder
+# ------------------------------------------------------------------
+
+class Run:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run the bench through signoff") from None
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self._spiceinit()
+
+    def _spiceinit(self):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def deck(self, name, params, netlist=None, tag=None):
+        """Write bench/NAME.spice with models, cells, netlist and parameters."""
+        body = (ROOT / "bench" / f"{name}.spice").read_text().splitlines()
+        title, rest = body[0], body[1:]
+        top = netlist or ROOT / "netlist" / "tatune.spice"
+        head = [title,
+                f".include {self.header}",
+                f".include {self.netlist}",
+                f".include {top}",
+                f".include {ROOT / 'bench' / 'replica.spice'}",
+                ".option method=gear reltol=1e-4",
+                *(f".param {key}={value:.6g}" for key, value in params.items())]
+        path = self.folder / f"{tag or name}.spice"
+        path.write_text("\n".join(head + rest) + "\n")
+        return path
+
+    def simulate(self, name, params, netlist=None, tag=None):
+        """Run one deck and return its printed figures."""
+        path = self.deck(name, params, netlist, tag)
+        log = path.with_suffix(".log")
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        text = result.stdout + result.stderr
+        if result.returncode != 0 or FAILURE.search(text):
+            line = next((l for l in text.splitlines() if FAILURE.search(l)), f"exit {result.returncode}")
+            raise BenchError(f"{path.name}: {line.strip()} (see {log})")
+        figures = {}
+        for line in result.stdout.splitlines():
+            if match := FIGURE.match(line):
+                figures[match[1]] = float(match[2])
+        return figures
+
+    def traces(self, raw, names, plot=None):
+        return read_traces(self.folder / raw, names, plot=plot)
+
+    # --------------------------------------------------------------
+    # Tuning voltage from the replica section
+    # --------------------------------------------------------------
+    def tune(self):
+        def replica_edge(vtune):
+            self.simulate("trim", {"vtune": vtune})
+            data = self.traces("trim.raw", ["v(rop)", "v(ron)"])
+            return measure.edge_3db(data["frequency"], data["v(rop)"] - data["v(ron)"])
+
+        vtune, steps = trim.search(replica_edge, VTUNE_LOW, self.vdd - VTUNE_HEADROOM, RIPPLE_EDGE)
+        print(f"vtune_v = {vtune:.4f}")
+        print(f"trim_steps = {steps}")
+        return vtune
+
+
+def differential(data, positive, negative):
+    return data[positive] - data[negative]
+
+
+# ------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------
+
+def ac(run):
+    vtune = run.tune()
+    run.simulate("ac", {"vtune": vtune})
+    data = run.traces("ac.raw", ["v(voutp)", "v(voutn)"])
+    response = differential(data, "v(voutp)", "v(voutn)")
+    edge = measure.edge_3db(data["frequency"], response)
+    print(f"f3db_mhz = {edge / 1e6:.5f}")
+    print(f"stop_atten_db = {measure.stopband_attenuation(data['frequency'], response):.3f}")
+    print(f"dc_gain_db = {20 * np.log10(abs(response[0])):.3f}")
+
+
+def noise(run):
+    vtune = run.tune()
+    figures = run.simulate("noise", {"vtune": vtune})
+    if "vin_rms" not in figures:
+        raise BenchError("noise deck printed no vin_rms")
+    print(f"vin_rms_uv = {figures['vin_rms'] * 1e6:.2f}")
+
+
+def hd3(run):
+    vtune = run.tune()
+    run.simulate("hd3", {"vtune": vtune})
+    data = run.traces("hd3.raw", ["v(voutp)", "v(voutn)"])
+    out = differential(data, "v(voutp)", "v(voutn)")
+    print(f"hd3_dbc = {measure.hd3_dbc(data['time'], out, 200e3, 20e-6, 4):.2f}")
+
+
+def function(run):
+    vtune = run.tune()
+    run.simulate("function", {"vtune": vtune})
+    data = run.traces("function.raw", ["v(dp)", "v(dn)", "v(voutp)", "v(voutn)"])
+    time = data["time"]
+    source = differential(data, "v(dp)", "v(dn)")
+    out = differential(data, "v(voutp)", "v(voutn)")
+    passband = measure.tone_gain_db(time, source, out, 200e3, 15e-6)
+    stopband = measure.tone_gain_db(time, source, out, 3e6, 15e-6)
+    print(f"pass_db = {passband:.3f}")
+    print(f"reject_db = {passband - stopband:.3f}")
+
+
+def power(run):
+    vtune = run.tune()
+    figures = run.simulate("power", {"vtune": vtune})
+    if "supply_current" not in figures:
+        raise BenchError("power deck printed no supply_current")
+    print(f"p_mw = {figures['supply_current'] * run.vdd * 1e3:.4f}")
+
+
+def testmode(run):
+    vtune = run.tune()
+    run.simulate("ac", {"vtune": vtune})
+    data = run.traces("ac.raw", ["v(voutp)", "v(voutn)"])
+    edge = measure.edge_3db(data["frequency"], differential(data, "v(voutp)", "v(voutn)"))
+
+    run.simulate("testmode", {"vtune": vtune})
+    data = run.traces("testmode.raw", ["v(x1.n3p)", "v(x1.n3n)", "v(osc)"])
+    time = data["time"]
+    swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
+    counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
+
+    ratio = Ladder.ideal().testmode_ratio(amplitude_aware=False)
+    error = 100 * abs(counted.frequency * ratio - edge) / edge
+    print(f"f3db_mhz = {edge / 1e6:.5f}")
+    print(f"fosc_khz = {counted.frequency / 1e3:.3f}")
+    print(f"model_ratio = {ratio:.5f}")
+    print(f"edge_error_pct = {error:.3f}")
+    print(f"start_us = {(swing.start_time - TESTMODE_STEP) * 1e6:.3f}")
+    print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
+
+
+TESTMODE_STEP = 2e-6
+
+
+def deck_only(name, figures):
+    def bench(run):
+        vtune = run.tune()
+        printed = run.simulate(name, {"vtune": vtune})
+        missing = [figure for figure in figures if figure not in printed]
+        if missing:
+            raise BenchError(f"{name} deck printed no {', '.join(missing)}")
+        for figure in figures:
+            print(f"{figure} = {printed[figure]:.6g}")
+    return bench
+
+
+# ------------------------------------------------------------------
+# Loop gain by Middlebrook's method
+# ------------------------------------------------------------------
+
+BREAK = """vinj {net}_drive {net} dc 0 ac {{vac}}
+iinj 0 {net} dc 0 ac {{iac}}
+"""
+
+
+def break_loop(text, subckt, instance, net):
+    """Move NET of INSTANCE inside SUBCKT to NET_drive and insert the injection sources."""
+    pattern = re.compile(r"(?ims)^(\.subckt\s+%s\b.*?)(^\.ends\b)" % re.escape(subckt))
+    match = pattern.search(text)
+    if not match:
+        raise BenchError(f"no subcircuit {subckt} to break")
+    body = match[1]
+    line = re.compile(r"(?im)^(%s\s.*)$" % re.escape(instance))
+    found = line.search(body)
+    if not found or not re.search(r"\s%s(\s|$)" % re.escape(net), found[1]):
+        raise BenchError(f"{instance} in {subckt} does not drive {net}")
+    words = found[1].split()
+    driven = [word if word != net else f"{net}_drive" for word in words]
+    body = body.replace(found[1], " ".join(driven))
+    return text[:match.start()] + body + BREAK.format(net=net) + match[2] + text[match.end(2):]
+
+
+def loop_margin(frequency, voltage_ratio, current_ratio):
+    """Phase margin in degrees from Middlebrook's two injections; T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise BenchError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz: no loop to measure")
+    cross = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
+    if cross.size == 0:
+        raise BenchError("loop gain never falls below 1 in the sweep")
+    k = cross[0]
+    phase = np.unwrap(np.angle(gain))
+    share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    at_cross = phase[k] + share * (phase[k + 1] - phase[k])
+    return 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+
+
+def middlebrook(run, deck, params, netlist, driver, line, current, tag):
+    """Voltage and current injection runs; returns frequency and both ratios."""
+    run.simulate(deck, {**params, "vac": 1, "iac": 0}, netlist, f"{tag}_v")
+    (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_v.raw")
+    run.simulate(deck, {**params, "vac": 0, "iac": 1}, netlist, f"{tag}_i")
+    (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_i.raw")
+    voltage = run.traces(f"{tag}_v.raw", [driver, line])
+    injected = run.traces(f"{tag}_i.raw", [current])
+    voltage_ratio = -voltage[driver] / voltage[line]
+    current_ratio = -injected[current] / (1 + injected[current])
+    return voltage["frequency"], voltage_ratio, current_ratio
+
+
+CM_LOOPS = [
+    ("ladder.spice", "ladder", "xcm1", "cmfb1", "x1.xlad"),
+    ("ladder.spice", "ladder", "xcm3", "cmfb3", "x1.xlad"),
+    ("gyrator.spice", "gyrator", "xcml", "cmfbl", "x1.xlad.xgy"),
+]
+
+
+def cmfb(run):
+    vtune = run.tune()
+    margins = []
+    for source, subckt, instance, net, path in CM_LOOPS:
+        folder = run.folder / f"break_{net}"
+        folder.mkdir(exist_ok=True)
+        for name in ("tatune.spice", "ladder.spice", "gyrator.spice"):
+            text = (ROOT / "netlist" / name).read_text()
+            if name == source:
+                text = break_loop(text, subckt, instance, net)
+            (folder / name).write_text(text)
+        frequency, tv, ti = middlebrook(run, "cmfb", {"vtune": vtune}, folder / "tatune.spice",
+                                        f"v({path}.{net}_drive)", f"v({path}.{net})",
+                                        f"i(v.{path}.vinj)", f"cmfb_{net}")
+        margin = loop_margin(frequency, tv, ti)
+        print(f"pm_{net}_deg = {margin:.2f}")
+        margins.append(margin)
+    print(f"pm_min_deg = {min(margins):.2f}")
+
+
+def probe_cell(run):
+    """gm_cell as gm_cell_probe, its X node broken between M1P's drain and the mirror gates."""
+    text = run.netlist.read_text()
+    match = re.search(r"(?ims)^\.subckt\s+gm_cell\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise BenchError("gm_cell is not in the netlist")
+    cell = match[0].replace(".subckt gm_cell", ".subckt gm_cell_probe", 1)
+    cell = re.sub(r"(?im)^\.ends\b.*$", ".ends gm_cell_probe", cell)
+    lines = []
+    for line in cell.splitlines():
+        words = line.split()
+        if words and words[0].upper() in ("XM3P", "XM5AP", "XM5BP"):
+            words[2] = "xpl"
+            line = " ".join(words)
+        lines.append(line)
+    cell = "\n".join(lines).replace(".ends gm_cell_probe", BREAK.format(net="xpl").replace("xpl_drive", "xp") + ".ends gm_cell_probe")
+    path = run.folder / "gm_cell_probe.spice"
+    path.write_text(cell + "\n")
+    return path
+
+
+def probe_buffer(run):
+    """buffer as buffer_probe, its p-side follower loop broken at the feedback gate."""
+    text = run.netlist.read_text()
+    match = re.search(r"(?ims)^\.subckt\s+buffer\b.*?^\.ends\b[^\n]*", text)
+    if not match:
+        raise BenchError("buffer is not in the netlist")
+    lines = []
+    for line in match[0].splitlines():
+        words = line.split()
+        if words and words[0].upper() == "XM1P":
+            if words[2] != "outp":
+                raise BenchError("the buffer's feedback device XM1p no longer takes its gate from outp")
+            words[2] = "feedback"
+            line = " ".join(words)
+        lines.append(line)
+    cell = "\n".join(lines).replace(".subckt buffer", ".subckt buffer_probe", 1)
+    cell = re.sub(r"(?im)^\.ends\b.*$", "", cell)
+    cell += "\nvinj outp feedback dc 0 ac {vac}\niinj 0 feedback dc 0 ac {iac}\n.ends buffer_probe\n"
+    path = run.folder / "buffer_probe.spice"
+    path.write_text(cell)
+    return path
+
+
+def loops(run):
+    vtune = run.tune()
+    probe = probe_cell(run)
+    buffer = probe_buffer(run)
+    top = run.folder / "loops_top.spice"
+    top.write_text(f".include {ROOT / 'netlist' / 'tatune.spice'}\n.include {probe}\n.include {buffer}\n")
+    frequency, tv, ti = middlebrook(run, "loops", {"vtune": vtune, "drive": 0}, top,
+                                    "v(xdut.xp)", "v(xdut.xpl)", "i(v.xdut.vinj)", "loops_x")
+    margin = loop_margin(frequency, tv, ti)
+    frequency, tv, ti = middlebrook(run, "loops", {"vtune": vtune, "drive": 0}, top,
+                                    "v(bop)", "v(xbuf.feedback)", "i(v.xbuf.vinj)", "loops_buffer")
+    buffer_margin = loop_margin(frequency, tv, ti)
+
+    run.simulate("loops", {"vtune": vtune, "drive": 1, "vac": 0, "iac": 0}, top, "loops_gm")
+    data = run.traces("loops.raw", ["i(voap)", "i(voan)"])
+    gm = (data["i(voap)"] - data["i(voan)"]) / 2
+    frequency = data["frequency"]
+    phase = np.degrees(np.unwrap(np.angle(gm)))
+    lag = phase[0] - np.interp(6.0, np.log10(frequency), phase)
+    print(f"pm_gm_x_deg = {margin:.2f}")
+    print(f"pm_buffer_deg = {buffer_margin:.2f}")
+    print(f"gm_us = {abs(np.interp(3.0, np.log10(frequency), np.abs(gm))) * 1e6:.3f}")
+    print(f"gm_excess_deg = {lag:.3f}")
+    print(f"pm_min_deg = {min(margin, buffer_margin):.2f}")
+
+
+# ------------------------------------------------------------------
+# Start-up and recovery
+# ------------------------------------------------------------------
+
+NODES = [("v(x1.n1p)", "v(x1.xlad.n1n)"), ("v(x1.xlad.nlp)", "v(x1.xlad.nln)"), ("v(x1.n3p)", "v(x1.n3n)")]
+SETTLED = 0.01
+SETTLED_SHARE = 0.8
+
+
+def settling(time, signals, after):
+    """Last time after AFTER at which any signal lies further than SETTLED from its final value."""
+    last = after
+    for signal in signals:
+        outside = np.flatnonzero((np.abs(signal - signal[-1]) > SETTLED) & (time >= after))
+        if outside.size:
+            last = max(last, time[outside[-1] + 1])
+
+    # a level still moving near the end has no final value to settle to
+    if last > time[0] + SETTLED_SHARE * (time[-1] - time[0]):
+        raise BenchError("a node is still moving in the last fifth of the record")
+    return last
+
+
+def common_modes(data):
+    return [0.5 * (data[p] + data[n]) for p, n in NODES]
+
+
+def startup(run):
+    vtune = run.tune()
+    run.simulate("startup", {"vtune": vtune})
+    names = ["v(vdd)", "v(vcm)", "v(voutp)", "v(voutn)", "v(x1.vbp)", "v(x1.vbn)"] + [n for pair in NODES for n in pair]
+    data = run.traces("startup.raw", names)
+    time = data["time"]
+    ninety = time[np.flatnonzero(data["v(vdd)"] >= 0.9 * run.vdd)[0]]
+    signals = common_modes(data) + [data["v(vcm)"], data["v(x1.vbp)"], data["v(x1.vbn)"],
+                                    0.5 * (data["v(voutp)"] + data["v(voutn)"])]
+    print(f"settle_us = {(settling(time, signals, ninety) - ninety) * 1e6:.3f}")
+    print(f"vcm_v = {data['v(vcm)'][-1]:.4f}")
+
+
+DIP_END = 6.05e-6
+
+
+def cmdip(run):
+    vtune = run.tune()
+    run.simulate("cmdip", {"vtune": vtune})
+    data = run.traces("cmdip.raw", ["v(vcm)"] + [n for pair in NODES for n in pair])
+    time = data["time"]
+    print(f"recover_us = {(settling(time, common_modes(data), DIP_END) - DIP_END) * 1e6:.3f}")
+
+
+BENCHES = {
+    "ac": ac,
+    "noise": noise,
+    "hd3": hd3,
+    "function": function,
+    "power": power,
+    "testmode": testmode,
+    "offset": deck_only("offset", ["vout_offset_mv"]),
+    "cmfb": cmfb,
+    "loops": loops,
+    "startup": startup,
+    "cmdip": cmdip,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m tatune.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[0]](Run())
+    except (BenchError, measure.MeasureError, trim.TrimError, RuntimeError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,305 @@
+# ------------------------------------------------------------------
+# measure.py  Figures from simulated waveforms and responses
+# ------------------------------------------------------------------
+import math
+from typing import NamedTuple
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.ndimage import uniform_filter1d
+
+HALF_POWER_DB    = 10 * math.log10(0.5)
+EDGE_CLEARANCE   = 5.0
+PEAKING_LIMIT_DB = 3.0
+REFERENCE_SPAN   = 10.0
+BAND_POINTS      = 5
+SAMPLES_PER_TONE = 8
+MINIMUM_CYCLES   = 8
+SETTLE_LIMIT     = 0.05
+AMPLITUDE_FLOOR  = 1e-3
+START_FRACTION   = 0.9
+MAXIMUM_GRID     = 2_000_000
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+class Oscillation(NamedTuple):
+    frequency: float
+    amplitude_pp: float
+    start_time: float
+
+
+# ------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------
+
+def _sweep(values, name, minimum=2):
+    x = np.asarray(values)
+    if x.ndim != 1 or x.size < minimum:
+        raise MeasureError(f"{name} needs at least {minimum} points in one dimension, got shape {x.shape}")
+    if np.iscomplexobj(x) or not np.issubdtype(x.dtype, np.number):
+        raise MeasureError(f"{name} must be real")
+    x = x.astype(float)
+    if not np.all(np.isfinite(x)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name} is not strictly increasing")
+    return x
+
+
+def _samples(values, sweep, name):
+    y = np.asarray(values)
+    if y.shape != sweep.shape:
+        raise MeasureError(f"{name} has shape {y.shape}, the sweep {sweep.shape}")
+    if not np.issubdtype(y.dtype, np.number):
+        raise MeasureError(f"{name} is not numeric")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError(f"{name} holds NaN or infinite values")
+    return y
+
+
+def _time_record(t, v):
+    """Time and value arrays, with repeated time points dropped."""
+    t = np.asarray(t)
+    if t.dtype.kind not in "iuf":
+        raise MeasureError(f"time must be real numbers, got dtype {t.dtype}")
+    t = t.astype(float)
+    if t.ndim != 1 or t.size < 4:
+        raise MeasureError(f"time needs at least 4 points in one dimension, got shape {np.shape(t)}")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("time holds NaN or infinite values")
+    v = _samples(v, t, "waveform")
+    if np.iscomplexobj(v):
+        raise MeasureError("waveform must be real")
+    steps = np.diff(t)
+    if np.any(steps < 0):
+        raise MeasureError("time is not monotonic")
+
+    # ngspice can write a breakpoint twice; the later value is kept
+    keep = np.append(steps > 0, True)
+    return t[keep], v[keep].astype(float)
+
+
+def _gain_db(freq, h):
+    f = _sweep(freq, "frequency")
+    if f[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    magnitude = np.abs(_samples(h, f, "response"))
+    if np.any(magnitude == 0):
+        raise MeasureError("response is exactly zero at some frequency")
+    return f, 20 * np.log10(magnitude / magnitude[0])
+
+
+def _log_interpolate(f, db, target):
+    return float(np.interp(np.log(target), np.log(f), db))
+
+
+# ------------------------------------------------------------------
+# Frequency responses
+# ------------------------------------------------------------------
+
+def edge_3db(freq, h):
+    """Half-power frequency of a lowpass relative to its first point."""
+    f, db = _gain_db(freq, h)
+
+    below = np.flatnonzero(db < HALF_POWER_DB)
+    if below.size == 0:
+        raise MeasureError(
+            f"response never falls 3 dB below its gain at {f[0]:.4g} Hz up to {f[-1]:.4g} Hz")
+    k = below[0]
+    peak = db[:k].max()
+    if peak > PEAKING_LIMIT_DB:
+        raise MeasureError(
+            f"response rises {peak:.1f} dB above its gain at {f[0]:.4g} Hz, so that point is not in a passband")
+
+    fraction = (HALF_POWER_DB - db[k - 1]) / (db[k] - db[k - 1])
+    edge = math.exp(math.log(f[k - 1]) + fraction * (math.log(f[k]) - math.log(f[k - 1])))
+    if edge < EDGE_CLEARANCE * f[0]:
+        raise MeasureError(
+            f"sweep starts at {f[0]:.4g} Hz, not well below the edge at {edge:.4g} Hz")
+    return edge
+
+
+def stopband_attenuation(freq, h, f_lo=2e6, f_hi=20e6):
+    """Least attenuation in dB from f_lo to f_hi relative to the first point."""
+    if not 0 < f_lo < f_hi:
+        raise MeasureError(f"stopband {f_lo:.4g} to {f_hi:.4g} Hz is not a band")
+    f, db = _gain_db(freq, h)
+
+    # float sweeps may stop a hair short of a round band edge
+    slack = 1e-6
+    if f[0] > f_lo * (1 + slack) or f[-1] < f_hi * (1 - slack):
+        raise MeasureError(
+            f"sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover the band {f_lo:.4g} to {f_hi:.4g} Hz")
+    if f[0] > f_lo / REFERENCE_SPAN:
+        raise MeasureError(
+            f"sweep starts at {f[0]:.4g} Hz, too close to the band for a low-frequency reference")
+    inside = (f > f_lo) & (f < f_hi)
+    if np.count_nonzero(inside) < BAND_POINTS:
+        raise MeasureError(
+            f"only {np.count_nonzero(inside)} sweep points inside {f_lo:.4g} to {f_hi:.4g} Hz")
+
+    band = np.concatenate(([_log_interpolate(f, db, f_lo)], db[inside], [_log_interpolate(f, db, f_hi)]))
+    return float(-band.max())
+
+
+# ------------------------------------------------------------------
+# Tones
+# ------------------------------------------------------------------
+
+def _uniform_window(t, v, f, t_start, periods, harmonics):
+    """Whole periods of f from t_start, resampled onto a uniform grid."""
+    t, v = _time_record(t, v)
+    if not (np.isfinite(f) and f > 0):
+        raise MeasureError(f"tone frequency {f} is not positive")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasureError(f"window start {t_start:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+
+    available = math.floor((t[-1] - t_start) * f + 1e-9)
+    if periods is None:
+        periods = available
+    if periods < 1 or periods > available:
+        raise MeasureError(
+            f"record from {t_start:.4g} s holds {available} whole periods of {f:.4g} Hz, {max(periods, 1)} needed")
+
+    end = t_start + periods / f
+    inside = np.count_nonzero((t >= t_start) & (t <= end))
+    if inside < SAMPLES_PER_TONE * harmonics * periods:
+        raise MeasureError(
+            f"{inside} samples in {periods} periods of {f:.4g} Hz are too few for harmonic {harmonics}")
+
+    per_period = max(64, 8 * harmonics)
+    grid = t_start + np.arange(periods * per_period) / (per_period * f)
+    return grid, CubicSpline(t, v)(grid), periods
+
+
+def tone_amplitude(t, v, f, t_start):
+    """Peak amplitude of the tone at f by a least-squares sine fit."""
+    grid, y, _ = _uniform_window(t, v, f, t_start, None, 1)
+    phase = 2 * np.pi * f * (grid - grid[0])
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def tone_gain_db(t, vin, vout, f, t_start):
+    """Gain in dB of the tone at f from vin to vout."""
+    amplitude_in = tone_amplitude(t, vin, f, t_start)
+    if amplitude_in <= 1e-9 * np.max(np.abs(vin)):
+        raise MeasureError(f"no tone at {f:.4g} Hz on the input")
+    amplitude_out = tone_amplitude(t, vout, f, t_start)
+    if amplitude_out == 0:
+        raise MeasureError(f"no tone at {f:.4g} Hz on the output")
+    return 20 * math.log10(amplitude_out / amplitude_in)
+
+
+def _spectrum(t, v, f0, t_start, periods, count):
+    if int(count) != count or count < 1:
+        raise MeasureError(f"harmonic count {count} is not a positive integer")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"period count {periods} is not a positive integer")
+    count, periods = int(count), int(periods)
+
+    # the window holds whole periods, so every harmonic falls on a bin
+    grid, y, _ = _uniform_window(t, v, f0, t_start, periods, count)
+    spectrum = np.fft.rfft(y) / grid.size
+    bins = spectrum[np.arange(count + 1) * periods].copy()
+    bins[1:] *= 2
+    return bins, y
+
+
+def harmonics(t, v, f0, t_start, periods, count):
+    """Complex peak amplitudes of harmonics 0 to count of f0."""
+    return _spectrum(t, v, f0, t_start, periods, count)[0]
+
+
+def hd3_dbc(t, v, f0, t_start, periods):
+    """Third harmonic in dBc of the tone at f0."""
+    bins, y = _spectrum(t, v, f0, t_start, periods, 3)
+    alternating = np.mean((y - y.mean()) ** 2)
+    fundamental = abs(bins[1])
+    if fundamental == 0 or fundamental ** 2 / 2 < 0.5 * alternating:
+        raise MeasureError(f"no dominant tone at {f0:.4g} Hz in the window")
+    if bins[3] == 0:
+        raise MeasureError(f"third harmonic of {f0:.4g} Hz is exactly zero")
+    return 20 * math.log10(abs(bins[3]) / fundamental)
+
+
+# ------------------------------------------------------------------
+# Oscillation
+# ------------------------------------------------------------------
+
+def _rising_crossings(grid, x):
+    k = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    return grid[k] - x[k] * (grid[k + 1] - grid[k]) / (x[k + 1] - x[k])
+
+
+def oscillation(t, v, t_step):
+    """Frequency, peak-to-peak amplitude and 90% start time of an oscillation."""
+    t, v = _time_record(t, v)
+    if not t[0] <= t_step < t[-1]:
+        raise MeasureError(f"step time {t_step:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+
+    # uniform grid from the step on
+    step = float(np.median(np.diff(t[t >= t_step]))) if np.count_nonzero(t >= t_step) > 1 else 0.0
+    step = max(step, (t[-1] - t_step) / MAXIMUM_GRID)
+    grid = np.arange(t_step, t[-1], step)
+    y = np.interp(grid, t, v)
+
+    record = t[-1] - t[0]
+    tail = grid >= t[-1] - 0.4 * record
+    crude = _rising_crossings(grid[tail], y[tail] - y[tail].mean())
+    if crude.size < MINIMUM_CYCLES + 1:
+        raise MeasureError(
+            f"{max(crude.size - 1, 0)} cycles in the last 40% of the record, {MINIMUM_CYCLES} needed: no oscillation")
+    period = (crude[-1] - crude[0]) / (crude.size - 1)
+
+    # a running mean over one period removes drift and the step's level
+    width = max(int(round(period / step)), 1)
+    x = y - uniform_filter1d(y, width, mode="nearest")
+
+    crossings = _rising_crossings(grid, x)
+    late = crossings[crossings >= t[-1] - 0.4 * record]
+    if late.size < MINIMUM_CYCLES + 1:
+        raise MeasureError(
+            f"{max(late.size - 1, 0)} cycles in the last 40% of the record, {MINIMUM_CYCLES} needed: no oscillation")
+    frequency = (late.size - 1) / (late[-1] - late[0])
+
+    # cycle-by-cycle peak-to-peak envelope
+    stamps, swings = [], []
+    bounds = np.searchsorted(grid, crossings)
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if end - begin < 2:
+            continue
+        segment, times = x[begin:end], grid[begin:end]
+        swings.append(segment.max() - segment.min())
+        stamps.append(0.5 * (times[segment.argmax()] + times[segment.argmin()]))
+    stamps, swings = np.array(stamps), np.array(swings)
+
+    final = stamps >= t[-1] - 0.2 * record
+    if np.count_nonzero(final) < 2:
+        raise MeasureError("fewer than 2 whole cycles in the last 20% of the record")
+    amplitude = float(swings[final].mean())
+    if amplitude < AMPLITUDE_FLOOR * np.max(np.abs(y)):
+        raise MeasureError(f"final swing of {amplitude:.3g} is negligible against the signal level: no oscillation")
+    slope = np.polyfit(stamps[final], swings[final], 1)[0]
+    growth = slope * 0.2 * record / amplitude
+    if growth > SETTLE_LIMIT:
+        raise MeasureError(
+            f"envelope still grows {100 * growth:.1f}% over the last 20% of the record: not settled")
+    if growth < -SETTLE_LIMIT:
+        raise MeasureError(
+            f"envelope decays {-100 * growth:.1f}% over the last 20% of the record: no sustained oscillation")
+
+    threshold = START_FRACTION * amplitude
+    low = np.flatnonzero(swings < threshold)
+    if low.size == 0:
+        return Oscillation(float(frequency), amplitude, float(stamps[0]))
+    k = low[-1]
+    if k == swings.size - 1:
+        raise MeasureError("envelope ends below 90% of its final amplitude")
+    fraction = (threshold - swings[k]) / (swings[k + 1] - swings[k])
+    start = stamps[k] + fraction * (stamps[k + 1] - stamps[k])
+    return Oscillation(float(frequency), amplitude, float(start))

@@ -1,0 +1,97 @@
+# ------------------------------------------------------------------
+# test_bench.py  Loop margin, loop breaking and settling of the benches
+# ------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from tatune.bench import BenchError, break_loop, loop_margin, settling
+
+FREQUENCY = np.logspace(3, 9, 2001)
+
+
+def two_pole(gain, first_hz, second_hz):
+    s = 2j * np.pi * FREQUENCY
+    return gain / ((1 + s / (2 * np.pi * first_hz)) * (1 + s / (2 * np.pi * second_hz)))
+
+
+def analytic_margin(gain, first_hz, second_hz):
+    magnitude = np.abs(two_pole(gain, first_hz, second_hz))
+    k = np.argmin(np.abs(magnitude - 1))
+    return 180 + np.degrees(np.angle(two_pole(gain, first_hz, second_hz)[k]))
+
+
+# ---------------------------------------------------------------- loop margin
+# With an ideal driver the current ratio is infinite and T equals Tv.
+
+def test_margin_of_a_known_loop():
+    loop = two_pole(1000, 1e4, 1e7)
+    margin = loop_margin(FREQUENCY, loop, np.full_like(loop, 1e12))
+    assert margin == pytest.approx(analytic_margin(1000, 1e4, 1e7), abs=0.5)
+    assert 40 < margin < 60
+
+
+def test_second_pole_twice_as_close_shows():
+    wide = loop_margin(FREQUENCY, two_pole(1000, 1e4, 2e7), np.full(FREQUENCY.size, 1e12 + 0j))
+    close = loop_margin(FREQUENCY, two_pole(1000, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j))
+    assert wide - close > 10
+
+
+def test_middlebrook_combination_recovers_the_true_loop():
+    # driver of output impedance Zd into a capacitive load: Tv = T(1 + Zd/Zl) + Zd/Zl
+    loop = two_pole(1000, 1e4, 1e7)
+    ratio = 2j * np.pi * FREQUENCY * 1e-12 * 1e4
+    voltage = loop * (1 + ratio) + ratio
+    current = loop * (1 + 1 / ratio) + 1 / ratio
+    assert loop_margin(FREQUENCY, voltage, current) == pytest.approx(analytic_margin(1000, 1e4, 1e7), abs=0.5)
+
+
+def test_no_loop_gain_fails():
+    with pytest.raises(BenchError):
+        loop_margin(FREQUENCY, two_pole(0.5, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j))
+
+
+def test_gain_that_never_falls_fails():
+    flat = np.full(FREQUENCY.size, 100 + 0j)
+    with pytest.raises(BenchError):
+        loop_margin(FREQUENCY, flat, np.full(FREQUENCY.size, 1e12 + 0j))
+
+
+# ---------------------------------------------------------------- loop breaking
+
+NETLIST = """.subckt ladder a b
+xcm1 n1p n1n vcm cmfb1 vbn vdd vss cmfb
+xin a b n1p n1n cmfb1 n1p n1n cmfb1 gm_cell
+.ends ladder
+"""
+
+
+def test_break_moves_the_driver_only():
+    text = break_loop(NETLIST, "ladder", "xcm1", "cmfb1")
+    assert "xcm1 n1p n1n vcm cmfb1_drive vbn vdd vss cmfb" in text
+    assert "xin a b n1p n1n cmfb1 n1p n1n cmfb1 gm_cell" in text
+    assert "vinj cmfb1_drive cmfb1 dc 0 ac {vac}" in text
+    assert text.index("vinj") < text.index(".ends")
+
+
+def test_break_of_a_missing_instance_fails():
+    with pytest.raises(BenchError):
+        break_loop(NETLIST, "ladder", "xcm3", "cmfb3")
+    with pytest.raises(BenchError):
+        break_loop(NETLIST, "gyrator", "xcm1", "cmfb1")
+
+
+# ---------------------------------------------------------------- settling
+
+def test_settling_of_a_known_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    signal = 0.5 * (1 - np.exp(-time / 1e-6))
+    # 10 mV of 0.5 V is reached at ln(50) time constants
+    assert settling(time, [signal], 0.0) == pytest.approx(np.log(50) * 1e-6, rel=2e-3)
+    slow = 0.5 * (1 - np.exp(-time / 2e-6))
+    assert settling(time, [slow, signal], 0.0) == pytest.approx(2 * np.log(50) * 1e-6, rel=2e-3)
+
+
+def test_signal_still_moving_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(BenchError):
+        settling(time, [time * 1e4], 0.0)

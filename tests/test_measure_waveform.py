@@ -1,0 +1,192 @@
+# ------------------------------------------------------------------
+# test_measure_waveform.py  Tones, HD3 and oscillations on known signals
+# ------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from tatune.measure import MeasureError, harmonics, hd3_dbc, oscillation, tone_amplitude, tone_gain_db
+
+
+def uneven_time(t_end, smallest, largest, seed=7):
+    """Time points with random steps, like a simulator's."""
+    steps = np.random.default_rng(seed).uniform(smallest, largest, int(2 * t_end / (smallest + largest)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end], t_end)
+
+
+# ------------------------------------------------------------------
+# Tones
+# ------------------------------------------------------------------
+
+TONE_HZ = 200e3
+
+
+def tone(t, amplitude, phase=0.0, offset=0.0, f=TONE_HZ):
+    return offset + amplitude * np.sin(2 * math.pi * f * t + phase)
+
+
+def test_tone_amplitude():
+    t = uneven_time(40e-6, 5e-9, 40e-9)
+    v = tone(t, 0.037, 1.1, offset=0.6)
+    assert tone_amplitude(t, v, TONE_HZ, 10e-6) == pytest.approx(0.037, rel=1e-4)
+
+
+@pytest.mark.parametrize("ratio, expected_db", [(0.5, -6.0206), (2.0, 6.0206), (1.0, 0.0)])
+def test_tone_gain_sign(ratio, expected_db):
+    t = uneven_time(40e-6, 5e-9, 40e-9)
+    vin = tone(t, 0.1, offset=0.6)
+    vout = tone(t, 0.1 * ratio, -0.4, offset=0.55)
+    assert tone_gain_db(t, vin, vout, TONE_HZ, 10e-6) == pytest.approx(expected_db, abs=1e-3)
+
+
+def test_tone_gain_no_input():
+    t = uneven_time(40e-6, 5e-9, 40e-9)
+    with pytest.raises(MeasureError, match="input"):
+        tone_gain_db(t, np.full_like(t, 0.6), tone(t, 0.1), TONE_HZ, 10e-6)
+
+
+@pytest.mark.parametrize("damage", ["nan", "decreasing", "length", "late start", "short", "sparse"])
+def test_tone_rejects_garbage(damage):
+    t = uneven_time(40e-6, 5e-9, 40e-9)
+    v = tone(t, 0.1)
+    t_start = 10e-6
+    if damage == "nan":
+        v[100] = np.nan
+    elif damage == "decreasing":
+        t[100], t[101] = t[101], t[100]
+    elif damage == "length":
+        v = v[:-1]
+    elif damage == "late start":
+        t_start = 50e-6
+    elif damage == "short":
+        t_start = 38e-6
+    else:
+        t = np.linspace(0, 40e-6, 40)
+        v = tone(t, 0.1)
+    with pytest.raises(MeasureError):
+        tone_amplitude(t, v, TONE_HZ, t_start)
+
+
+def test_repeated_time_point_is_dropped():
+    t = uneven_time(40e-6, 5e-9, 40e-9)
+    t = np.insert(t, 500, t[500])
+    v = tone(t, 0.1)
+    assert tone_amplitude(t, v, TONE_HZ, 10e-6) == pytest.approx(0.1, rel=1e-4)
+
+
+# ------------------------------------------------------------------
+# HD3
+# ------------------------------------------------------------------
+
+def distorted(t, third_dbc, second_dbc=-60.0):
+    fundamental = 0.05
+    return (0.6 + tone(t, fundamental, 0.2)
+            + tone(t, fundamental * 10 ** (second_dbc / 20), 0.9, f=2 * TONE_HZ)
+            + tone(t, fundamental * 10 ** (third_dbc / 20), -1.3, f=3 * TONE_HZ))
+
+
+def test_hd3_reads_known_harmonic():
+    t = uneven_time(30e-6, 5e-9, 20e-9)
+    assert hd3_dbc(t, distorted(t, -50.0), TONE_HZ, 10e-6, 3) == pytest.approx(-50.0, abs=0.05)
+
+
+def test_hd3_factor_of_two_shows():
+    t = uneven_time(30e-6, 5e-9, 20e-9)
+    small = hd3_dbc(t, distorted(t, -50.0), TONE_HZ, 10e-6, 3)
+    large = hd3_dbc(t, distorted(t, -50.0 + 20 * math.log10(2)), TONE_HZ, 10e-6, 3)
+    assert large - small == pytest.approx(6.02, abs=0.05)
+
+
+def test_harmonics_amplitudes():
+    t = uneven_time(30e-6, 5e-9, 20e-9)
+    bins = harmonics(t, distorted(t, -40.0, -30.0), TONE_HZ, 5e-6, 4, 3)
+    assert abs(bins[0]) == pytest.approx(0.6, rel=1e-6)
+    assert np.abs(bins[1:]) == pytest.approx([0.05, 0.05 * 10 ** -1.5, 0.05 * 10 ** -2], rel=1e-4)
+
+
+@pytest.mark.parametrize("wrong_hz", [2 * TONE_HZ, TONE_HZ / 2])
+def test_hd3_wrong_fundamental_raises(wrong_hz):
+    t = uneven_time(30e-6, 5e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        hd3_dbc(t, distorted(t, -50.0), wrong_hz, 10e-6, 2)
+
+
+def test_hd3_window_too_long():
+    t = uneven_time(30e-6, 5e-9, 20e-9)
+    with pytest.raises(MeasureError, match="whole periods"):
+        hd3_dbc(t, distorted(t, -50.0), TONE_HZ, 10e-6, 5)
+
+
+# ------------------------------------------------------------------
+# Oscillation
+# ------------------------------------------------------------------
+
+STEP_S     = 2e-6
+SEED_V     = 2e-3
+LIMIT_V    = 60e-3
+GROWTH     = 2 * math.pi * 30e3
+OSCILLATOR = 980e3
+START_S    = STEP_S + math.log(0.9 * LIMIT_V / SEED_V) / GROWTH
+
+
+def growing(t, f=OSCILLATOR, clip="envelope", growth=GROWTH, limit=LIMIT_V):
+    after = np.clip(t - STEP_S, 0, None)
+    envelope = SEED_V * np.exp(growth * after)
+    carrier = np.sin(2 * math.pi * f * after)
+    if clip == "envelope":
+        wave = np.minimum(envelope, limit) * carrier
+    else:
+        wave = np.clip(envelope * carrier, -limit, limit)
+    return 0.01 * (1 - np.exp(-after / 0.2e-6)) + np.where(t > STEP_S, wave, 0.0)
+
+
+@pytest.mark.parametrize("clip", ["envelope", "waveform"])
+def test_oscillation_known_figures(clip):
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    result = oscillation(t, growing(t, clip=clip), STEP_S)
+    assert result.frequency == pytest.approx(OSCILLATOR, rel=1e-3)
+    assert result.amplitude_pp == pytest.approx(2 * LIMIT_V, rel=1e-2)
+    assert result.start_time == pytest.approx(START_S, abs=0.1 / OSCILLATOR)
+
+
+def test_oscillation_frequency_doubles():
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    slow = oscillation(t, growing(t), STEP_S)
+    fast = oscillation(t, growing(t, f=2 * OSCILLATOR), STEP_S)
+    assert fast.frequency / slow.frequency == pytest.approx(2.0, rel=1e-3)
+
+
+def test_oscillation_start_follows_growth():
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    slow = oscillation(t, growing(t, growth=GROWTH / 2), STEP_S)
+    assert slow.start_time - STEP_S == pytest.approx(2 * (START_S - STEP_S), abs=0.1 / OSCILLATOR)
+
+
+def test_oscillation_absent_raises():
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    ringing = 0.01 + 0.01 * np.exp(-t / 10e-6) * np.sin(2 * math.pi * OSCILLATOR * t)
+    with pytest.raises(MeasureError, match="no sustained oscillation"):
+        oscillation(t, ringing, STEP_S)
+    jitter = 0.01 + 1e-12 * np.random.default_rng(3).standard_normal(t.size)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        oscillation(t, jitter, STEP_S)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        oscillation(t, np.full_like(t, 0.01), STEP_S)
+
+
+def test_oscillation_unsettled_raises():
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        oscillation(t, growing(t, growth=GROWTH / 3, limit=np.inf), STEP_S)
+
+
+def test_oscillation_rejects_garbage():
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    v = growing(t)
+    with pytest.raises(MeasureError):
+        oscillation(t, v, 70e-6)
+    v[300] = np.nan
+    with pytest.raises(MeasureError):
+        oscillation(t, v, STEP_S)
