@@ -127,7 +127,9 @@ Two cases were read against the plan after the first review.
      - The kept share of each termination's output B is 0.525 and the steered
        share 0.475, which leaves a defined loss of G/20 on n1 and on n3 in test
        mode.
-     - testmode bench (amplitude_mvpp) at every corner
+     - testmode bench (amplitude_mvpp) at every corner. The resonance in test
+       mode now loses far more than G/20, so the oscillation does not start
+       (doc/failures.rst, section 9)
    * - S2
      - The held 10 mV step drives xtest past its limit, so the oscillation hardly
        grows.
