@@ -17,7 +17,7 @@ cloadn voutn 0  2p
 closc  osc   0  20f
 
 .control
-tran 10n 62u 0 10n
+tran 10n 122u 0 10n
 write testmode.raw v(x1.n3p) v(x1.n3n) v(osc)
 .endc
 .end

@@ -40,7 +40,7 @@ The table lists the cases of the first review.
      - S
      - xtest has a hard current limit (its follower stack runs near I1/10 with a
        1:8 mirror) and xgl runs at twice the current. The amplitude is printed.
-       The oscillation does not start yet (doc/failures.rst, section 9).
+       The start is slower than 20 us (doc/failures.rst, section 9).
      - testmode bench (amplitude_mvpp, testmode_edge at every corner)
    * - R3
      - Start time misses 20 us at G/100 per output.
@@ -124,12 +124,12 @@ Two cases were read against the plan after the first review.
        resonator's net loss in test mode is negative, so the amplitude is set by
        the main cells clipping and not by xtest.
      - S
-     - The kept share of each termination's output B is 0.525 and the steered
-       share 0.475, which leaves a defined loss of G/20 on n1 and on n3 in test
-       mode.
-     - testmode bench (amplitude_mvpp) at every corner. The resonance in test
-       mode now loses far more than G/20, so the oscillation does not start
-       (doc/failures.rst, section 9)
+     - The kept share of each termination's output B is 0.5125 and the steered
+       share 0.4875, each from its own copy of the bottom device, which leaves a
+       defined loss of G/40 on n1 and on n3 in test mode. The output
+       conductance adds G/160 to G/60 on each node at every corner, which is
+       more than the lag of the gyrator cells takes away.
+     - testmode bench (amplitude_mvpp, 124 to 211 mVpp) at every corner
    * - S2
      - The held 10 mV step drives xtest past its limit, so the oscillation hardly
        grows.

@@ -46,7 +46,10 @@ xgl's transconductance fell 14% below gm_cell's, which pulled the ladder's
 edge 8% below the replica's. The NMOS unit became w = 4 um, l = 1 um, the bias
 replica became an exact copy of the new input stack, and vcm was lowered so
 that the bottom device may sit slightly in triode while its copies see the same
-drain voltage. The follower margin is now +14 mV at ff_hot (operating point).
+drain voltage. The follower is now 8 to 16 mV above its saturation voltage at
+ff_hot, which is thin. That figure, and the node offsets in section 5, come
+from an operating-point run of the whole filter at each corner that is not one
+of the project's benches.
 
 5 CMFB phase margin against offset
 ==================================
@@ -58,7 +61,7 @@ transconductance against the others by up to 10% and the DC gain by up to
 1.5 dB at ff_hot. Each PMOS source is now a fixed share on vbp and a trimmed
 quarter on the CMFB line, so the line carries a quarter of the gate
 capacitance and the amplifier corrects only the residual. The cmfb bench gives
-76 degrees or more and the node offsets stay within 4 mV at every corner.
+76 degrees or more and the node offsets stay within 12 mV at every corner.
 
 6 Output buffer on the old units
 ================================
@@ -72,8 +75,7 @@ bench, typical corner). The buffer's units now follow the project unit.
 =================================
 
 The hd3 deck drove 100 mV peak, which is 200 mVpp differential, and read
--31 dBc at the typical corner. The deck now drives 50 mV peak (100 mVpp) and
-reads -46 dBc there.
+-31 dBc at the typical corner. The deck now drives 50 mV peak (100 mVpp).
 
 8 Overlapping symbols in a schematic
 ====================================
@@ -83,34 +85,45 @@ labels shorted two nets and xschem exited with status 10 while still writing a
 netlist. The side columns were moved apart, and the Makefile stops when a
 netlist has no subcircuit.
 
-9 Test mode does not oscillate
-==============================
+9 Test mode too slow to start
+=============================
 
-The testmode bench finds no oscillation at the typical corner, so
-testmode_start, testmode_edge and testmode_mismatch are not met. The
-oscillation needs xtest's negative conductance (G/4) to exceed the loss of the
-open resonance. Three attempts are recorded.
+The oscillation needs xtest's negative conductance (G/4) to exceed the loss of
+the open resonance. Four attempts are recorded, all at the typical corner
+unless stated.
 
 1. With behavioural stand-ins for bias, CMFB, buffer and slicer, the ring-down
    after the 10 mV step decayed at about 0.9e5 /s. xtest's follower was in
    triode at its 1.6 uA, so it gave almost no transconductance.
 2. xtest's bottom devices were made long (four units of 0.5/8 um), which
    saturated its follower and gave about 1.7e5 /s of growth. The resonance
-   still decayed, with a loss near 1.5e5 /s beyond the defined G/20.
-3. The outputs were cascoded with longer devices, the steering was moved to
-   the cascodes so that the kept and steered shares add up to a whole copy,
-   and the node offsets were removed. The AC damping of the resonance in test
-   mode is 1.9e5 /s with xtest and 3.8e5 /s without it (typical corner). The
-   ladder model puts the loss near an output conductance of 1.1 uS per output,
-   while a single output reads 0.32 uS (G/125), so about two thirds of the loss
-   is not yet explained.
+   still decayed.
+3. The outputs were cascoded with longer devices, the kept and steered shares
+   of each termination were taken from one copy and split at the cascodes, and
+   the node offsets were removed. The resonance still decayed at 1.9e5 /s. The
+   cause was the split itself. The two cascodes share one source node fed by
+   one current source, so in test mode, where their drains sit on n1 and n3,
+   they act as a conductance of about half a cascode's output conductance
+   between the two nodes, which the resonance (v1 = -v3) sees as a loss near
+   G/9 on each node.
+4. Each share now has its own copy of the bottom device (2.05 um kept, 1.95 um
+   steered, so the defined loss is G/40) and its own cascode. The ladder
+   oscillates at tt, ss_cold, ss_hot and ff_cold with 124 to 211 mVpp on n3,
+   and the edge read through the model's ratio is within 2.4% of the measured
+   edge. The envelope reaches 90% of its final value only after 31 to 53 us,
+   and at ff_hot it is still growing at 122 us, because the growth rate is
+   about 1e5 /s while the limit of xtest is reached gently.
 
-The rows stay in signoff/pending with this analysis until the loss is found.
+testmode_start and testmode_mismatch stay in signoff/pending. A faster start
+needs less loss on the resonance (output conductance of 0.25 to 0.68 uS an
+output, against G/200 in the plan) or a sharper limit in xtest.
 
 10 Edge over mismatch
 =====================
 
-Over 8 mismatch samples at the typical corner the edge spreads from 0.953 to
-1.066 MHz (sigma 3.8%), so edge_mismatch is missed in 3 samples. The replica
-has its own bias cell and CMFB, and the triode devices and CMFB offsets of
-the ladder are not matched to it. This is open.
+Over 8 mismatch samples at the typical corner the edge first spread from 0.953
+to 1.066 MHz (sigma 3.8%), and 3 samples missed edge_mismatch. After the
+bottom devices and their copies were drawn with equal 2 um fingers and each
+steered share got its own copy, the same samples read 0.964 to 1.035 MHz. The
+row is met, but the lowest sample is 4 kHz from its limit. The replica has its
+own bias cell and CMFB, and nothing yet matches it to the ladder.

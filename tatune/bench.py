@@ -165,7 +165,7 @@ def testmode(run):
     swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
 
-    ratio = Ladder.ideal().testmode_ratio(amplitude_aware=False)
+    ratio = Ladder.ideal(keep=KEPT_SHARE).testmode_ratio(amplitude_aware=False)
     error = 100 * abs(counted.frequency * ratio - edge) / edge
     print(f"f3db_mhz = {edge / 1e6:.5f}")
     print(f"fosc_khz = {counted.frequency / 1e3:.3f}")
@@ -176,6 +176,9 @@ def testmode(run):
 
 
 TESTMODE_STEP = 2e-6
+
+# kept share of each termination in test mode, as drawn in gm_term
+KEPT_SHARE = 0.5125
 
 
 def deck_only(name, figures):

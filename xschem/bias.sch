@@ -95,7 +95,7 @@ C {lab_pin.sym} 1780 -380 0 0 {name=l52 lab=vbnc}
 C {lab_pin.sym} 1820 -350 0 1 {name=l53 lab=replica_source}
 C {lab_pin.sym} 1820 -380 0 1 {name=l54 lab=vss}
 T {vbnc: cascode gate on S} 1860 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -280 0 0 {name=MBOTTOM l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -280 0 0 {name=MBOTTOM l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -310 0 1 {name=l55 lab=replica_source}
 C {lab_pin.sym} 1480 -280 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 1520 -250 0 1 {name=l57 lab=vss}

@@ -45,12 +45,12 @@ C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 320 -350 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 320 -380 0 1 {name=l16 lab=vss}
 T {cascode gate rides on S, puts the copy drain about 0.1 V above S} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=xp}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=vss}
-T {mirror master, carries I1} 60 -290 0 0 0.2 0.2 {}
+T {mirror master, carries I1, two 2 um fingers like its copies} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=MXP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -310 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 280 -280 0 0 {name=l22 lab=xp}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l37 lab=gn}
 C {lab_pin.sym} 1180 -380 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1220 -350 0 1 {name=l39 lab=sn}
 C {lab_pin.sym} 1220 -380 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -310 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 880 -280 0 0 {name=l42 lab=xn}
 C {lab_pin.sym} 920 -250 0 1 {name=l43 lab=vss}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1980 -280 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 2020 -250 0 1 {name=l67 lab=cap}
 C {lab_pin.sym} 2020 -280 0 1 {name=l68 lab=vss}
 T {cascode, W/L 16 and long for output resistance} 2060 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -210 0 1 {name=l69 lab=cap}
 C {lab_pin.sym} 1980 -180 0 0 {name=l70 lab=xp}
 C {lab_pin.sym} 2020 -150 0 1 {name=l71 lab=vss}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 2320 -310 0 1 {name=l85 lab=oan}
 C {lab_pin.sym} 2280 -280 0 0 {name=l86 lab=gn}
 C {lab_pin.sym} 2320 -250 0 1 {name=l87 lab=can}
 C {lab_pin.sym} 2320 -280 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -210 0 1 {name=l89 lab=can}
 C {lab_pin.sym} 2280 -180 0 0 {name=l90 lab=xn}
 C {lab_pin.sym} 2320 -150 0 1 {name=l91 lab=vss}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 2780 -280 0 0 {name=l106 lab=gp}
 C {lab_pin.sym} 2820 -250 0 1 {name=l107 lab=cbp}
 C {lab_pin.sym} 2820 -280 0 1 {name=l108 lab=vss}
 T {cascode, W/L 16 and long for output resistance} 2860 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -210 0 1 {name=l109 lab=cbp}
 C {lab_pin.sym} 2780 -180 0 0 {name=l110 lab=xp}
 C {lab_pin.sym} 2820 -150 0 1 {name=l111 lab=vss}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 3120 -310 0 1 {name=l125 lab=obn}
 C {lab_pin.sym} 3080 -280 0 0 {name=l126 lab=gn}
 C {lab_pin.sym} 3120 -250 0 1 {name=l127 lab=cbn}
 C {lab_pin.sym} 3120 -280 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -210 0 1 {name=l129 lab=cbn}
 C {lab_pin.sym} 3080 -180 0 0 {name=l130 lab=xn}
 C {lab_pin.sym} 3120 -150 0 1 {name=l131 lab=vss}

@@ -45,13 +45,13 @@ C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 320 -350 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 320 -380 0 1 {name=l16 lab=vss}
 T {cascode gate rides on S, puts the copy drain about 0.1 V above S} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=xp}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=vss}
 T {two units carry 2 I1} 60 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M3P2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M3P2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -310 0 1 {name=l21 lab=sp}
 C {lab_pin.sym} 280 -280 0 0 {name=l22 lab=xp}
 C {lab_pin.sym} 320 -250 0 1 {name=l23 lab=vss}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l41 lab=gn}
 C {lab_pin.sym} 1180 -380 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 1220 -350 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1220 -380 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -310 0 1 {name=l45 lab=sn}
 C {lab_pin.sym} 880 -280 0 0 {name=l46 lab=xn}
 C {lab_pin.sym} 920 -250 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 -280 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M3N2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M3N2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 1 {name=l49 lab=sn}
 C {lab_pin.sym} 1180 -280 0 0 {name=l50 lab=xn}
 C {lab_pin.sym} 1220 -250 0 1 {name=l51 lab=vss}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1980 -280 0 0 {name=l78 lab=gp}
 C {lab_pin.sym} 2020 -250 0 1 {name=l79 lab=cap}
 C {lab_pin.sym} 2020 -280 0 1 {name=l80 lab=vss}
 T {cascode, W/L 16 and long for output resistance} 2060 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -210 0 1 {name=l81 lab=cap}
 C {lab_pin.sym} 1980 -180 0 0 {name=l82 lab=xp}
 C {lab_pin.sym} 2020 -150 0 1 {name=l83 lab=vss}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 2320 -310 0 1 {name=l97 lab=oan}
 C {lab_pin.sym} 2280 -280 0 0 {name=l98 lab=gn}
 C {lab_pin.sym} 2320 -250 0 1 {name=l99 lab=can}
 C {lab_pin.sym} 2320 -280 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -210 0 1 {name=l101 lab=can}
 C {lab_pin.sym} 2280 -180 0 0 {name=l102 lab=xn}
 C {lab_pin.sym} 2320 -150 0 1 {name=l103 lab=vss}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 2780 -280 0 0 {name=l118 lab=gp}
 C {lab_pin.sym} 2820 -250 0 1 {name=l119 lab=cbp}
 C {lab_pin.sym} 2820 -280 0 1 {name=l120 lab=vss}
 T {cascode, W/L 16 and long for output resistance} 2860 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -210 0 1 {name=l121 lab=cbp}
 C {lab_pin.sym} 2780 -180 0 0 {name=l122 lab=xp}
 C {lab_pin.sym} 2820 -150 0 1 {name=l123 lab=vss}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 3120 -310 0 1 {name=l137 lab=obn}
 C {lab_pin.sym} 3080 -280 0 0 {name=l138 lab=gn}
 C {lab_pin.sym} 3120 -250 0 1 {name=l139 lab=cbn}
 C {lab_pin.sym} 3120 -280 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -210 0 1 {name=l141 lab=cbn}
 C {lab_pin.sym} 3080 -180 0 0 {name=l142 lab=xn}
 C {lab_pin.sym} 3120 -150 0 1 {name=l143 lab=vss}

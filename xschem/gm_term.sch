@@ -48,12 +48,12 @@ C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 320 -350 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 320 -380 0 1 {name=l16 lab=vss}
 T {cascode gate rides on S, puts the copy drain about 0.1 V above S} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=xp}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=vss}
-T {mirror master, carries I1} 60 -290 0 0 0.2 0.2 {}
+T {mirror master, carries I1, two 2 um fingers like its copies} 60 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=MXP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -310 0 1 {name=l21 lab=xp}
 C {lab_pin.sym} 280 -280 0 0 {name=l22 lab=xp}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1220 -410 0 1 {name=l37 lab=gn}
 C {lab_pin.sym} 1180 -380 0 0 {name=l38 lab=gn}
 C {lab_pin.sym} 1220 -350 0 1 {name=l39 lab=sn}
 C {lab_pin.sym} 1220 -380 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -310 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 880 -280 0 0 {name=l42 lab=xn}
 C {lab_pin.sym} 920 -250 0 1 {name=l43 lab=vss}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 1980 -280 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 2020 -250 0 1 {name=l67 lab=cap}
 C {lab_pin.sym} 2020 -280 0 1 {name=l68 lab=vss}
 T {cascode, W/L 16 and long for output resistance} 2060 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -210 0 1 {name=l69 lab=cap}
 C {lab_pin.sym} 1980 -180 0 0 {name=l70 lab=xp}
 C {lab_pin.sym} 2020 -150 0 1 {name=l71 lab=vss}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 2320 -310 0 1 {name=l85 lab=oan}
 C {lab_pin.sym} 2280 -280 0 0 {name=l86 lab=gn}
 C {lab_pin.sym} 2320 -250 0 1 {name=l87 lab=can}
 C {lab_pin.sym} 2320 -280 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -210 0 1 {name=l89 lab=can}
 C {lab_pin.sym} 2280 -180 0 0 {name=l90 lab=xn}
 C {lab_pin.sym} 2320 -150 0 1 {name=l91 lab=vss}
@@ -177,147 +177,158 @@ C {lab_pin.sym} 2820 -310 0 1 {name=l105 lab=obp}
 C {lab_pin.sym} 2780 -280 0 0 {name=l106 lab=gp}
 C {lab_pin.sym} 2820 -250 0 1 {name=l107 lab=cbp}
 C {lab_pin.sym} 2820 -280 0 1 {name=l108 lab=vss}
-T {kept share 0.525 of the copy} 2860 -290 0 0 0.2 0.2 {}
+T {cascode of the kept share} 2860 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -280 0 0 {name=MNP l=1.5u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2970 -310 0 1 {name=l109 lab=obp}
 C {lab_pin.sym} 2930 -280 0 0 {name=l110 lab=gnp}
-C {lab_pin.sym} 2970 -250 0 1 {name=l111 lab=cbp}
+C {lab_pin.sym} 2970 -250 0 1 {name=l111 lab=ctp}
 C {lab_pin.sym} 2970 -280 0 1 {name=l112 lab=vss}
-T {steered share 0.475, own node in normal mode} 3010 -290 0 0 0.2 0.2 {}
+T {steered share to its own node in normal mode} 3010 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -380 0 0 {name=MTP l=1.5u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2970 -410 0 1 {name=l113 lab=otp}
 C {lab_pin.sym} 2930 -380 0 0 {name=l114 lab=gtp}
-C {lab_pin.sym} 2970 -350 0 1 {name=l115 lab=cbp}
+C {lab_pin.sym} 2970 -350 0 1 {name=l115 lab=ctp}
 C {lab_pin.sym} 2970 -380 0 1 {name=l116 lab=vss}
-T {far node in test mode, leaves G/20 of loss} 3010 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -210 0 1 {name=l117 lab=cbp}
-C {lab_pin.sym} 2780 -180 0 0 {name=l118 lab=xp}
-C {lab_pin.sym} 2820 -150 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 2820 -180 0 1 {name=l120 lab=vss}
-T {copy of M3} 2860 -190 0 0 0.2 0.2 {}
+T {steered share to the far node in test mode} 3010 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 -180 0 0 {name=M5TP l=1u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2970 -210 0 1 {name=l117 lab=ctp}
+C {lab_pin.sym} 2930 -180 0 0 {name=l118 lab=xp}
+C {lab_pin.sym} 2970 -150 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 2970 -180 0 1 {name=l120 lab=vss}
+T {own copy, so the far node never pulls on the kept share} 3010 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -210 0 1 {name=l121 lab=cbp}
+C {lab_pin.sym} 2780 -180 0 0 {name=l122 lab=xp}
+C {lab_pin.sym} 2820 -150 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 2820 -180 0 1 {name=l124 lab=vss}
+T {0.5125 of M3: G/40 of loss in test mode} 2860 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -480 0 0 {name=MOBN l=2u w=12.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -510 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 3080 -480 0 0 {name=l122 lab=vbp}
-C {lab_pin.sym} 3120 -450 0 1 {name=l123 lab=pbn}
-C {lab_pin.sym} 3120 -480 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 3120 -510 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 3080 -480 0 0 {name=l126 lab=vbp}
+C {lab_pin.sym} 3120 -450 0 1 {name=l127 lab=pbn}
+C {lab_pin.sym} 3120 -480 0 1 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3250 -480 0 0 {name=MMBN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3270 -510 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 3230 -480 0 0 {name=l126 lab=cmfbb}
-C {lab_pin.sym} 3270 -450 0 1 {name=l127 lab=pbn}
-C {lab_pin.sym} 3270 -480 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 3270 -510 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 3230 -480 0 0 {name=l130 lab=cmfbb}
+C {lab_pin.sym} 3270 -450 0 1 {name=l131 lab=pbn}
+C {lab_pin.sym} 3270 -480 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -380 0 0 {name=MKBN l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 -410 0 1 {name=l129 lab=pbn}
-C {lab_pin.sym} 3080 -380 0 0 {name=l130 lab=vbpc}
-C {lab_pin.sym} 3120 -350 0 1 {name=l131 lab=obn}
-C {lab_pin.sym} 3120 -380 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 3120 -410 0 1 {name=l133 lab=pbn}
+C {lab_pin.sym} 3080 -380 0 0 {name=l134 lab=vbpc}
+C {lab_pin.sym} 3120 -350 0 1 {name=l135 lab=obn}
+C {lab_pin.sym} 3120 -380 0 1 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -280 0 0 {name=MCBN l=1.5u w=12.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -310 0 1 {name=l133 lab=obn}
-C {lab_pin.sym} 3080 -280 0 0 {name=l134 lab=gn}
-C {lab_pin.sym} 3120 -250 0 1 {name=l135 lab=cbn}
-C {lab_pin.sym} 3120 -280 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 3120 -310 0 1 {name=l137 lab=obn}
+C {lab_pin.sym} 3080 -280 0 0 {name=l138 lab=gn}
+C {lab_pin.sym} 3120 -250 0 1 {name=l139 lab=cbn}
+C {lab_pin.sym} 3120 -280 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -280 0 0 {name=MNN l=1.5u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3270 -310 0 1 {name=l137 lab=obn}
-C {lab_pin.sym} 3230 -280 0 0 {name=l138 lab=gnn}
-C {lab_pin.sym} 3270 -250 0 1 {name=l139 lab=cbn}
-C {lab_pin.sym} 3270 -280 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 3270 -310 0 1 {name=l141 lab=obn}
+C {lab_pin.sym} 3230 -280 0 0 {name=l142 lab=gnn}
+C {lab_pin.sym} 3270 -250 0 1 {name=l143 lab=ctn}
+C {lab_pin.sym} 3270 -280 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -380 0 0 {name=MTN l=1.5u w=11.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3270 -410 0 1 {name=l141 lab=otn}
-C {lab_pin.sym} 3230 -380 0 0 {name=l142 lab=gtn}
-C {lab_pin.sym} 3270 -350 0 1 {name=l143 lab=cbn}
-C {lab_pin.sym} 3270 -380 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 -210 0 1 {name=l145 lab=cbn}
-C {lab_pin.sym} 3080 -180 0 0 {name=l146 lab=xn}
-C {lab_pin.sym} 3120 -150 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 3120 -180 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 3270 -410 0 1 {name=l145 lab=otn}
+C {lab_pin.sym} 3230 -380 0 0 {name=l146 lab=gtn}
+C {lab_pin.sym} 3270 -350 0 1 {name=l147 lab=ctn}
+C {lab_pin.sym} 3270 -380 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3250 -180 0 0 {name=M5TN l=1u w=1.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3270 -210 0 1 {name=l149 lab=ctn}
+C {lab_pin.sym} 3230 -180 0 0 {name=l150 lab=xn}
+C {lab_pin.sym} 3270 -150 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 3270 -180 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=2.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -210 0 1 {name=l153 lab=cbn}
+C {lab_pin.sym} 3080 -180 0 0 {name=l154 lab=xn}
+C {lab_pin.sym} 3120 -150 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 3120 -180 0 1 {name=l156 lab=vss}
 T {Steering gates} 3600 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 80 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3620 50 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 3580 80 0 0 {name=l150 lab=test}
-C {lab_pin.sym} 3620 110 0 1 {name=l151 lab=testb}
-C {lab_pin.sym} 3620 80 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 3620 50 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 3580 80 0 0 {name=l158 lab=test}
+C {lab_pin.sym} 3620 110 0 1 {name=l159 lab=testb}
+C {lab_pin.sym} 3620 80 0 1 {name=l160 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 180 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 150 0 1 {name=l153 lab=testb}
-C {lab_pin.sym} 3580 180 0 0 {name=l154 lab=test}
-C {lab_pin.sym} 3620 210 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 3620 180 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 3620 150 0 1 {name=l161 lab=testb}
+C {lab_pin.sym} 3580 180 0 0 {name=l162 lab=test}
+C {lab_pin.sym} 3620 210 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 3620 180 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 80 0 0 {name=MSNP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 50 0 1 {name=l157 lab=gp}
-C {lab_pin.sym} 3880 80 0 0 {name=l158 lab=testb}
-C {lab_pin.sym} 3920 110 0 1 {name=l159 lab=gnp}
-C {lab_pin.sym} 3920 80 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 3920 50 0 1 {name=l165 lab=gp}
+C {lab_pin.sym} 3880 80 0 0 {name=l166 lab=testb}
+C {lab_pin.sym} 3920 110 0 1 {name=l167 lab=gnp}
+C {lab_pin.sym} 3920 80 0 1 {name=l168 lab=vss}
 T {pass in normal mode} 3960 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 180 0 0 {name=MONP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3920 150 0 1 {name=l161 lab=gnp}
-C {lab_pin.sym} 3880 180 0 0 {name=l162 lab=test}
-C {lab_pin.sym} 3920 210 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 3920 180 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 3920 150 0 1 {name=l169 lab=gnp}
+C {lab_pin.sym} 3880 180 0 0 {name=l170 lab=test}
+C {lab_pin.sym} 3920 210 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 3920 180 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 80 0 0 {name=MSTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 50 0 1 {name=l165 lab=gp}
-C {lab_pin.sym} 4080 80 0 0 {name=l166 lab=test}
-C {lab_pin.sym} 4120 110 0 1 {name=l167 lab=gtp}
-C {lab_pin.sym} 4120 80 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 4120 50 0 1 {name=l173 lab=gp}
+C {lab_pin.sym} 4080 80 0 0 {name=l174 lab=test}
+C {lab_pin.sym} 4120 110 0 1 {name=l175 lab=gtp}
+C {lab_pin.sym} 4120 80 0 1 {name=l176 lab=vss}
 T {pass in test mode} 4160 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=MOTP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4120 150 0 1 {name=l169 lab=gtp}
-C {lab_pin.sym} 4080 180 0 0 {name=l170 lab=testb}
-C {lab_pin.sym} 4120 210 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 4120 180 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} 4120 150 0 1 {name=l177 lab=gtp}
+C {lab_pin.sym} 4080 180 0 0 {name=l178 lab=testb}
+C {lab_pin.sym} 4120 210 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 4120 180 0 1 {name=l180 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 80 0 0 {name=MSNN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 50 0 1 {name=l173 lab=gn}
-C {lab_pin.sym} 4280 80 0 0 {name=l174 lab=testb}
-C {lab_pin.sym} 4320 110 0 1 {name=l175 lab=gnn}
-C {lab_pin.sym} 4320 80 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 4320 50 0 1 {name=l181 lab=gn}
+C {lab_pin.sym} 4280 80 0 0 {name=l182 lab=testb}
+C {lab_pin.sym} 4320 110 0 1 {name=l183 lab=gnn}
+C {lab_pin.sym} 4320 80 0 1 {name=l184 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 180 0 0 {name=MONN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4320 150 0 1 {name=l177 lab=gnn}
-C {lab_pin.sym} 4280 180 0 0 {name=l178 lab=test}
-C {lab_pin.sym} 4320 210 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 4320 180 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 4320 150 0 1 {name=l185 lab=gnn}
+C {lab_pin.sym} 4280 180 0 0 {name=l186 lab=test}
+C {lab_pin.sym} 4320 210 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 4320 180 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 80 0 0 {name=MSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 50 0 1 {name=l181 lab=gn}
-C {lab_pin.sym} 4480 80 0 0 {name=l182 lab=test}
-C {lab_pin.sym} 4520 110 0 1 {name=l183 lab=gtn}
-C {lab_pin.sym} 4520 80 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 4520 50 0 1 {name=l189 lab=gn}
+C {lab_pin.sym} 4480 80 0 0 {name=l190 lab=test}
+C {lab_pin.sym} 4520 110 0 1 {name=l191 lab=gtn}
+C {lab_pin.sym} 4520 80 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 180 0 0 {name=MOTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4520 150 0 1 {name=l185 lab=gtn}
-C {lab_pin.sym} 4480 180 0 0 {name=l186 lab=testb}
-C {lab_pin.sym} 4520 210 0 1 {name=l187 lab=vss}
-C {lab_pin.sym} 4520 180 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 4520 150 0 1 {name=l193 lab=gtn}
+C {lab_pin.sym} 4480 180 0 0 {name=l194 lab=testb}
+C {lab_pin.sym} 4520 210 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 4520 180 0 1 {name=l196 lab=vss}
 T {Estimated wire loads} 0 60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 140 0 0 {name=CW1 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 0 110 0 1 {name=l189 lab=xp}
-C {lab_pin.sym} 0 170 0 1 {name=l190 lab=vss}
+C {lab_pin.sym} 0 110 0 1 {name=l197 lab=xp}
+C {lab_pin.sym} 0 170 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 100 140 0 0 {name=CW2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 100 110 0 1 {name=l191 lab=xn}
-C {lab_pin.sym} 100 170 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 100 110 0 1 {name=l199 lab=xn}
+C {lab_pin.sym} 100 170 0 1 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 200 140 0 0 {name=CW3 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 200 110 0 1 {name=l193 lab=sp}
-C {lab_pin.sym} 200 170 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 200 110 0 1 {name=l201 lab=sp}
+C {lab_pin.sym} 200 170 0 1 {name=l202 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 140 0 0 {name=CW4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 300 110 0 1 {name=l195 lab=sn}
-C {lab_pin.sym} 300 170 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 300 110 0 1 {name=l203 lab=sn}
+C {lab_pin.sym} 300 170 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 400 140 0 0 {name=CW5 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 400 110 0 1 {name=l197 lab=gp}
-C {lab_pin.sym} 400 170 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 400 110 0 1 {name=l205 lab=gp}
+C {lab_pin.sym} 400 170 0 1 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 140 0 0 {name=CW6 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 500 110 0 1 {name=l199 lab=gn}
-C {lab_pin.sym} 500 170 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 500 110 0 1 {name=l207 lab=gn}
+C {lab_pin.sym} 500 170 0 1 {name=l208 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 140 0 0 {name=CW7 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 600 110 0 1 {name=l201 lab=oap}
-C {lab_pin.sym} 600 170 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 600 110 0 1 {name=l209 lab=oap}
+C {lab_pin.sym} 600 170 0 1 {name=l210 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 140 0 0 {name=CW8 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 700 110 0 1 {name=l203 lab=oan}
-C {lab_pin.sym} 700 170 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 700 110 0 1 {name=l211 lab=oan}
+C {lab_pin.sym} 700 170 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 140 0 0 {name=CW9 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 800 110 0 1 {name=l205 lab=obp}
-C {lab_pin.sym} 800 170 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 800 110 0 1 {name=l213 lab=obp}
+C {lab_pin.sym} 800 170 0 1 {name=l214 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 140 0 0 {name=CW10 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 900 110 0 1 {name=l207 lab=obn}
-C {lab_pin.sym} 900 170 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 900 110 0 1 {name=l215 lab=obn}
+C {lab_pin.sym} 900 170 0 1 {name=l216 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 140 0 0 {name=CW11 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1000 110 0 1 {name=l209 lab=otp}
-C {lab_pin.sym} 1000 170 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1000 110 0 1 {name=l217 lab=otp}
+C {lab_pin.sym} 1000 170 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 140 0 0 {name=CW12 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1100 110 0 1 {name=l211 lab=otn}
-C {lab_pin.sym} 1100 170 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 1100 110 0 1 {name=l219 lab=otn}
+C {lab_pin.sym} 1100 170 0 1 {name=l220 lab=vss}

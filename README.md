@@ -8,25 +8,33 @@ C2 = 0.2411, L2 = 0.9083) with source-follower transconductors whose
 transconductance is set by a triode NMOS between the follower sources. The gate
 of that device is the tuning pin vtune, so one voltage sets every G of 40 uS.
 In test mode the terminations are steered off the resonance, a small negative
-transconductor should make the ladder oscillate, and a slicer gives the tester
-one logic signal to count.
+transconductor makes the ladder oscillate, and a slicer gives the tester one
+logic signal to count.
 
-The design method follows "Lesson 7: Filter synthesis with Gm-C elements"
-(the gm-C lesson of the reference set, headings translated from Swedish).
+The ladder follows the elliptic example of "Lesson 7: Filter synthesis with
+Gm-C elements" (its headings are in Swedish and cited here in translation).
+
+The top level (netlist/tatune.spice) has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode at vcm |
+| voutp, voutn | out | buffered output, drives 2 pF on each side |
+| vtune | in | tuning voltage, 0.55 V to vdd - 0.05 V, set by the tuning loop |
+| test | in | logic 1 selects test mode |
+| osc | out | slicer output in test mode, 0 in normal mode |
+| vcm | out | common-mode level for the driving stage (gates only) |
+| vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Block diagram
 
 ```
-            +--------------------------------------------------------------+
- vinp ---+->| xin   2G   --> n1 ==C2== n3 --> buffer ------------------------> voutp
- vinn ---+->|             ^   |         | ^        (2 pF next stage)         |-> voutn
-            |   xg1 (term)|   v  gyrator: xg1, xg3, nl CMFB, CL  |  xg3 (term)|
-            |             +-- nl <-------------------------------+           |
-            |   xgl (return, 2 I1): nl -> n1 (-G), nl -> n3 (+G)              |
-            |   CMFB on n1, nl, n3        xtest (G/4, test mode) on n3         |
-            |   bias: constant gm, start-up, vcm replica        slicer -> osc  |
-            +--------------------------------------------------------------+
- vtune, test, vcm, vdd, vss
+ vinp/vinn --> xin (2G) --> [n1] --xg1--> [nl] <--xg3-- [n3] --> buffer --> voutp/voutn
+                             |  <--xgl (-G)--'  '--xgl (+G)-->  |          (2 pF each)
+                             |-- C2 (floating, each side) ------|
+                             xg1 B and xg3 B terminate n1 and n3 (steered in test mode)
+                             xtest (G/4, test mode) and the slicer read v(n3p) - v(n1p)
+ bias (constant gm, start-up, vcm replica) feeds every cell; one CMFB on each of n1, nl, n3
 ```
 
 ## Results
@@ -41,31 +49,31 @@ values; rows that are not met are listed with their reason in signoff/pending.
 <!-- results begin -->
 | Row | Limit | Unit | Typical | Worst | At | Status |
 |---|---|---|---|---|---|---|
-| edge | 0.96 to 1.04 | MHz | 1.01607 | 1.0162 | ss_cold | met |
-| stopband | at least 18 | dB | 23.21 | 22.953 | ff_hot | met |
-| noise | at most 250 | uV | 168.49 | 216.55 | ff_hot | met |
-| noise_stretch | at most 180 | uV | 168.49 | 216.55 | ff_hot | missed (stretch) |
-| hd3 | at most -38 | dBc | -45.9 | -40.72 | ff_cold | met |
-| hd3_stretch | at most -45 | dBc | -45.9 | -40.72 | ff_cold | missed (stretch) |
-| cm_phase_margin | at least 55 | deg | 79.6 | 76.51 | ff_cold | met |
+| edge | 0.96 to 1.04 | MHz | 1.01586 | 1.01586 | tt | met |
+| stopband | at least 18 | dB | 23.256 | 23.003 | ff_hot | met |
+| noise | at most 250 | uV | 166.1 | 209.79 | ff_hot | met |
+| noise_stretch | at most 180 | uV | 166.1 | 209.79 | ff_hot | missed (stretch) |
+| hd3 | at most -38 | dBc | -59.77 | -48.3 | ff_hot | met |
+| hd3_stretch | at most -45 | dBc | -59.77 | -48.3 | ff_hot | met (stretch) |
+| cm_phase_margin | at least 55 | deg | 79.36 | 75.76 | ff_cold | met |
 | testmode_start | at most 20 | us | | | | not measured |
 | testmode_edge | at most 3 | % | | | | not measured |
-| power | at most 1.2 | mW | 0.6413 | 0.6413 | tt | met |
-| function_tt_pass | -1 to 1 | dB | -0.148 | -0.148 | tt | met |
-| function_tt_reject | at least 18 | dB | 23.334 | 23.334 | tt | met |
-| function_pass | -1 to 1 | dB | -0.148 | -0.577 | ff_hot | met |
-| function_reject | at least 18 | dB | 23.334 | 23.032 | ff_hot | met |
-| loop_phase_margin | at least 55 | deg | 66.55 | 63.98 | ff_cold | met |
-| startup | at most 10 | us | 0.589 | 1.73 | ff_hot | met |
-| edge_mismatch | 0.96 to 1.04 | MHz |  | 1.06642 | tt sample 2 | missed |
-| testmode_mismatch | at most 20 | us | | | | not measured |
+| power | at most 1.2 | mW | 0.6944 | 0.6944 | tt | met |
+| function_tt_pass | -1 to 1 | dB | 0.162 | 0.162 | tt | met |
+| function_tt_reject | at least 18 | dB | 23.374 | 23.374 | tt | met |
+| function_pass | -1 to 1 | dB | 0.162 | 0.341 | ss_cold | met |
+| function_reject | at least 18 | dB | 23.374 | 23.096 | ff_hot | met |
+| loop_phase_margin | at least 55 | deg | 65.67 | 63.18 | ff_cold | met |
+| startup | at most 10 | us | 0.535 | 1.607 | ff_hot | met |
+| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96401 | tt sample 3 | met |
+| testmode_mismatch | at most 20 | us |  | 47.757 | tt sample 1 | missed |
 | offset | none | mV | | | | printed only, no limit |
 | model_edge | at most 2 | % | | | | not measured |
 | counter_bench | at most 0 |  | | | | not measured |
 | counter_reset | at most 0 |  | | | | not measured |
 | flow_slack | at least 0 | ns | | | | not measured |
 | flow_routing | at most 0 |  | | | | not measured |
-| cm_dip_recovery | at most 10 | us |  | 0.205 | ss_cold | met |
+| cm_dip_recovery | at most 10 | us |  | 0.225 | ss_cold | met |
 <!-- results end -->
 
 ## Use
