@@ -116,12 +116,18 @@ def ac(run):
     print(f"dc_gain_db = {20 * np.log10(abs(response[0])):.3f}")
 
 
+def printed(run, deck, params, names):
+    """Run a deck and return the figures it must print."""
+    figures = run.simulate(deck, params)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{deck} deck printed no {', '.join(missing)}")
+    return [figures[name] for name in names]
+
+
 def noise(run):
-    vtune = run.tune()
-    figures = run.simulate("noise", {"vtune": vtune})
-    if "vin_rms" not in figures:
-        raise BenchError("noise deck printed no vin_rms")
-    print(f"vin_rms_uv = {figures['vin_rms'] * 1e6:.2f}")
+    vin_rms, = printed(run, "noise", {"vtune": run.tune()}, ["vin_rms"])
+    print(f"vin_rms_uv = {vin_rms * 1e6:.2f}")
 
 
 def hd3(run):
@@ -146,11 +152,8 @@ def function(run):
 
 
 def power(run):
-    vtune = run.tune()
-    figures = run.simulate("power", {"vtune": vtune})
-    if "supply_current" not in figures:
-        raise BenchError("power deck printed no supply_current")
-    print(f"p_mw = {figures['supply_current'] * run.vdd * 1e3:.4f}")
+    current, = printed(run, "power", {"vtune": run.tune()}, ["supply_current"])
+    print(f"p_mw = {current * run.vdd * 1e3:.4f}")
 
 
 def testmode(run):
@@ -183,13 +186,8 @@ KEPT_SHARE = 0.5125
 
 def deck_only(name, figures):
     def bench(run):
-        vtune = run.tune()
-        printed = run.simulate(name, {"vtune": vtune})
-        missing = [figure for figure in figures if figure not in printed]
-        if missing:
-            raise BenchError(f"{name} deck printed no {', '.join(missing)}")
-        for figure in figures:
-            print(f"{figure} = {printed[figure]:.6g}")
+        for figure, value in zip(figures, printed(run, name, {"vtune": run.tune()}, figures)):
+            print(f"{figure} = {value:.6g}")
     return bench
 
 
