@@ -168,7 +168,7 @@ def testmode(run):
     swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
 
-    ratio = Ladder.ideal(keep=KEPT_SHARE).testmode_ratio(amplitude_aware=False)
+    ratio = Ladder.ideal(keep=kept_share(run)).testmode_ratio(amplitude_aware=False)
     error = 100 * abs(counted.frequency * ratio - edge) / edge
     print(f"f3db_mhz = {edge / 1e6:.5f}")
     print(f"fosc_khz = {counted.frequency / 1e3:.3f}")
@@ -180,8 +180,19 @@ def testmode(run):
 
 TESTMODE_STEP = 2e-6
 
-# kept share of each termination in test mode, as drawn in gm_term
-KEPT_SHARE = 0.5125
+
+def kept_share(run):
+    """Share of a termination that stays on its own node in test mode, from gm_term's copies."""
+    match = re.search(r"(?ims)^\.subckt\s+gm_term\b.*?^\.ends\b", run.netlist.read_text())
+    if not match:
+        raise BenchError("gm_term is not in the netlist")
+    widths = {}
+    for name in ("XM5BP", "XM5TP"):
+        found = re.search(r"(?im)^%s\s.*?\bw=([0-9.]+)u\b" % name, match[0])
+        if not found:
+            raise BenchError(f"gm_term has no {name} with a width")
+        widths[name] = float(found[1])
+    return widths["XM5BP"] / (widths["XM5BP"] + widths["XM5TP"])
 
 
 def deck_only(name, figures):

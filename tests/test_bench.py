@@ -95,3 +95,25 @@ def test_signal_still_moving_fails():
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(BenchError):
         settling(time, [time * 1e4], 0.0)
+
+
+# ---------------------------------------------------------------- kept share
+
+TERMINATION = """.subckt gm_term inp inn
+XM5BP cbp xp vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=1
+XM5TP ctp xp vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_kept_share_from_the_drawn_copies(tmp_path):
+    from types import SimpleNamespace
+
+    from tatune.bench import kept_share
+
+    path = tmp_path / "cells.spice"
+    path.write_text(TERMINATION)
+    assert kept_share(SimpleNamespace(netlist=path)) == pytest.approx(0.525)
+    path.write_text(TERMINATION.replace("XM5TP", "XM5QP"))
+    with pytest.raises(BenchError):
+        kept_share(SimpleNamespace(netlist=path))
