@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= tt
 
-.PHONY: all deps netlist main test sim results clean
+.PHONY: all deps netlist main test sim results crossings clean
 
 all: deps netlist main
 
@@ -52,6 +52,19 @@ test: deps netlist
 	done; \
 	echo "---------------------------------------------------------------- signoff/pending"; \
 	cat signoff/pending; \
+	exit $$status
+
+# ---------------------------------------------------------------- crossings
+# Outside CI: each block's shortest bench once at every crossing corner of
+# crossings/tatune.toml (ac filter, loops transconductor and buffer, cmfb,
+# startup bias, testmode xtest and slicer). A missed row does not stop the rest.
+crossings: deps netlist
+	@status=0; for corner in ss_cold_bcs ff_hot_wcs ff_hot_high; do \
+	  for bench in ac loops cmfb startup testmode; do \
+	    signoff sim crossings/tatune.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner || status=1; \
+	  done; \
+	done; \
 	exit $$status
 
 results:

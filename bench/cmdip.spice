@@ -3,7 +3,7 @@
 vdd    vdd   0  {vdd}
 vtune  vtune 0  {vtune}
 vtest  test  0  0
-x1     ip in voutp voutn vtune test osc vcm vdd 0 tatune
+x1     ip in voutp voutn vtune test osc vcm vdd 0 tuned
 
 * the driving stage's common mode falls to 0 V from 5 us to 6 us
 vdip   dip   0  pwl(0 1 5u 1 5.05u 0 6u 0 6.05u 1)

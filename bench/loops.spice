@@ -2,7 +2,7 @@
 
 vdd    vdd   0  {vdd}
 vtune  vtune 0  {vtune}
-xbias  vbp vbpc vbn vbnc vcm vdd 0 bias
+xbias  vbp vbpc vbn vbnc vbs vcm vdd 0 bias
 
 * input at vcm with a differential ac drive
 vsig   sig   0  dc 0 ac {drive}
@@ -15,7 +15,7 @@ voan   oan   vcmo 0
 vobp   obp   vcmo 0
 vobn   obn   vcmo 0
 ecm    vcmo  0  vcm 0 1
-xdut   ip in oap oan cmfb obp obn cmfb vtune vbp vbpc vdd 0 gm_cell_probe
+xdut   ip in oap oan cmfb obp obn cmfb vtune vbp vbpc vbn vbs vdd 0 gm_cell_probe
 xcm    cmfbs cmfbs vcm cmfb vbn vdd 0 cmfb
 ecmfb  cmfbs 0  vcm 0 1
 

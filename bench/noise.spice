@@ -3,7 +3,7 @@
 vdd    vdd   0  {vdd}
 vtune  vtune 0  {vtune}
 vtest  test  0  0
-x1     ip in voutp voutn vtune test osc vcm vdd 0 tatune
+x1     ip in voutp voutn vtune test osc vcm vdd 0 tuned
 
 * driving stage, noiseless so that only the filter is counted
 vsig   sig   0  dc 0 ac 1

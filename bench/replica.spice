@@ -1,32 +1,50 @@
 * ----------------------------------------------------------------------
-* replica.spice  First-order replica section that sets vtune
+* replica.spice  Filter with the replica section that sets vtune
 * ----------------------------------------------------------------------
-* Stands where the later master-slave loop will sit. Two ladder cells
-* make H = 2G / (s C + 2G), DC gain 1, so mismatch cannot rail it. With
+* The replica stands where the later master-slave loop will sit, beside
+* the filter and on the same bias lines. Two ladder cells make
+* H = 2G / (s C + 2G), DC gain 1, so mismatch cannot rail it. With
 * 16.52 pF differential (33.04 pF a side) its -3 dB frequency equals the
-* ripple edge fp = 770.7 kHz when G = 40 uS.
+* ripple edge fp = 770.7 kHz when G = 40 uS. It has its own supply, so
+* the filter's supply current stays its own.
+*
+* The filter's instances come first and in the order of tatune, so a
+* mismatch sample draws the same devices in every deck.
 
-.subckt replica inp inn outp outn vtune vcm vdd vss
-xbias vbp vbpc vbn vbnc vcm vdd vss bias
-xa inp inn outp outn cmfb outp outn cmfb vtune vbp vbpc vdd vss gm_cell
-xb outp outn outn outp cmfb outn outp cmfb vtune vbp vbpc vdd vss gm_cell
-xcm outp outn vcm cmfb vbn vdd vss cmfb
+.subckt tuned vinp vinn voutp voutn vtune test osc vcm vdd vss params: replica_ac=0
+xbias vbp vbpc vbn vbnc vbs vcm vdd vss bias
+xlad vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss ladder
+xbuf n3p n3n voutp voutn vbn vbp vdd vss buffer
+xslc n3p n1p osc test vbn vbp vdd vss slicer
+
+* replica section
+xa rip rin rop ron cmfbr rop ron cmfbr vtune vbp vbpc vbn vbs vddr vss gm_cell
+xb rop ron ron rop cmfbr ron rop cmfbr vtune vbp vbpc vbn vbs vddr vss gm_cell
+xcm rop ron vcm cmfbr vbn vddr vss cmfb
 
 * 8 units of 4.13 pF a side
-xcp1 outp vss cap_cmim w=52.4u l=52.4u
-xcp2 outp vss cap_cmim w=52.4u l=52.4u
-xcp3 outp vss cap_cmim w=52.4u l=52.4u
-xcp4 outp vss cap_cmim w=52.4u l=52.4u
-xcp5 outp vss cap_cmim w=52.4u l=52.4u
-xcp6 outp vss cap_cmim w=52.4u l=52.4u
-xcp7 outp vss cap_cmim w=52.4u l=52.4u
-xcp8 outp vss cap_cmim w=52.4u l=52.4u
-xcn1 outn vss cap_cmim w=52.4u l=52.4u
-xcn2 outn vss cap_cmim w=52.4u l=52.4u
-xcn3 outn vss cap_cmim w=52.4u l=52.4u
-xcn4 outn vss cap_cmim w=52.4u l=52.4u
-xcn5 outn vss cap_cmim w=52.4u l=52.4u
-xcn6 outn vss cap_cmim w=52.4u l=52.4u
-xcn7 outn vss cap_cmim w=52.4u l=52.4u
-xcn8 outn vss cap_cmim w=52.4u l=52.4u
-.ends replica
+xcp1 rop vss cap_cmim w=52.4u l=52.4u
+xcp2 rop vss cap_cmim w=52.4u l=52.4u
+xcp3 rop vss cap_cmim w=52.4u l=52.4u
+xcp4 rop vss cap_cmim w=52.4u l=52.4u
+xcp5 rop vss cap_cmim w=52.4u l=52.4u
+xcp6 rop vss cap_cmim w=52.4u l=52.4u
+xcp7 rop vss cap_cmim w=52.4u l=52.4u
+xcp8 rop vss cap_cmim w=52.4u l=52.4u
+xcn1 ron vss cap_cmim w=52.4u l=52.4u
+xcn2 ron vss cap_cmim w=52.4u l=52.4u
+xcn3 ron vss cap_cmim w=52.4u l=52.4u
+xcn4 ron vss cap_cmim w=52.4u l=52.4u
+xcn5 ron vss cap_cmim w=52.4u l=52.4u
+xcn6 ron vss cap_cmim w=52.4u l=52.4u
+xcn7 ron vss cap_cmim w=52.4u l=52.4u
+xcn8 ron vss cap_cmim w=52.4u l=52.4u
+
+* replica supply and drive from vcm, 1 kOhm a side
+vrsup vddr vss {vdd}
+vrsig rsig vss dc 0 ac {replica_ac}
+erp   rdp  vss vol='v(vcm) + v(rsig)/2'
+ern   rdn  vss vol='v(vcm) - v(rsig)/2'
+rrp   rdp  rip 1k
+rrn   rdn  rin 1k
+.ends tuned

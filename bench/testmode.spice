@@ -1,12 +1,15 @@
-* tatune testmode: oscillation after a 10 mV differential input step
+* tatune testmode: oscillation after a held differential input step
 
 vdd    vdd   0  {vdd}
 vtune  vtune 0  {vtune}
-x1     ip in voutp voutn vtune test osc vcm vdd 0 tatune
+x1     ip in voutp voutn vtune test osc vcm vdd 0 tuned
 
-* test asserted at 0.5 us with a 2 ns edge, step held from 2 us on
-vtest  test  0  pwl(0 0 0.5u 0 0.502u {vdd})
-vsig   sig   0  pwl(0 0 2u 0 2.01u 10m)
+* test pin from a kit inverter, asserted at 0.5 us
+vtestn testn 0  pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
+xdrv   test  testn vdd 0 sg13g2_inv_1
+
+* differential input step, held from 2 us
+vsig   sig   0  pwl(0 0 2u 0 2.01u {step})
 ep     dp    0  vol='v(vcm) + v(sig)/2'
 en     dn    0  vol='v(vcm) - v(sig)/2'
 rsp    dp    ip 1k
@@ -16,8 +19,10 @@ cloadp voutp 0  2p
 cloadn voutn 0  2p
 closc  osc   0  20f
 
+.csparam record={record}
+
 .control
-tran 10n 122u 0 10n
-write testmode.raw v(x1.n3p) v(x1.n3n) v(osc)
+tran 10n $&record 0 10n
+write testmode.raw v(x1.n3p) v(x1.n3n) v(x1.n1p) v(osc) v(test)
 .endc
 .end

@@ -2,17 +2,19 @@
 
 vdd    vdd   0  {vdd}
 vtune  vtune 0  {vtune}
+vtest  test  0  0
+x1     ip in voutp voutn vtune test osc vcm vdd 0 tuned replica_ac=1
 
-* source from the replica's own vcm, 1 kOhm a side
-vsig   sig   0  dc 0 ac 1
-ep     dp    0  vol='v(vcm) + v(sig)/2'
-en     dn    0  vol='v(vcm) - v(sig)/2'
-rsp    dp    rp 1k
-rsn    dn    rn 1k
-xrep   rp rn rop ron vtune vcm vdd 0 replica
+ep     dp    0  vol='v(vcm)'
+en     dn    0  vol='v(vcm)'
+rsp    dp    ip 1k
+rsn    dn    in 1k
+
+cloadp voutp 0  2p
+cloadn voutn 0  2p
 
 .control
 ac dec 20 100 100meg
-write trim.raw v(rop) v(ron)
+write trim.raw v(x1.rop) v(x1.ron)
 .endc
 .end

@@ -5,11 +5,11 @@
 * common-centroid matching. CL is 7.50 pF differential, 15.0 pF a side.
 
 .subckt gyrator n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm
-+ vbp vbpc vbn vbnc vdd vss
++ vbp vbpc vbn vbs vdd vss
 
 * forward halves and terminations
-xg1 n1p n1n nlp nln cmfbl n1n n1p cmfb1 n3n n3p test vtune vbp vbpc vdd vss gm_term
-xg3 n3p n3n nln nlp cmfbl n3n n3p cmfb3 n1n n1p test vtune vbp vbpc vdd vss gm_term
+xg1 n1p n1n nlp nln cmfbl n1n n1p cmfb1 n3n n3p test vtune vbp vbpc vbn vbs vdd vss gm_term
+xg3 n3p n3n nln nlp cmfbl n3n n3p cmfb3 n1n n1p test vtune vbp vbpc vbn vbs vdd vss gm_term
 
 * common mode of nl
 xcml nlp nln vcm cmfbl vbn vdd vss cmfb

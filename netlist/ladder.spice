@@ -6,16 +6,16 @@
 
 .include gyrator.spice
 
-.subckt ladder vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vdd vss
+.subckt ladder vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss
 
 * input, 2G into n1
-xin vinp vinn n1p n1n cmfb1 n1p n1n cmfb1 vtune vbp vbpc vdd vss gm_cell
+xin vinp vinn n1p n1n cmfb1 n1p n1n cmfb1 vtune vbp vbpc vbn vbs vdd vss gm_cell
 
 * gyrator and terminations
-xgy n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbnc vdd vss gyrator
+xgy n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs vdd vss gyrator
 
 * return half: -G into n1, +G into n3
-xgl nlp nln n1n n1p cmfb1 n3p n3n cmfb3 vtune vbp vbpc vdd vss gm_return
+xgl nlp nln n1n n1p cmfb1 n3p n3n cmfb3 vtune vbp vbpc vbn vbs vdd vss gm_return
 
 * test mode: G/4 of reversed sign from v(n3p) - v(n1p) into n3
 xtest n3p n1p n3p n3n test vtune vbp vbnc vdd vss gm_test

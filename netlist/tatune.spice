@@ -5,8 +5,8 @@
 .include ladder.spice
 
 .subckt tatune vinp vinn voutp voutn vtune test osc vcm vdd vss
-xbias vbp vbpc vbn vbnc vcm vdd vss bias
-xlad vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vdd vss ladder
+xbias vbp vbpc vbn vbnc vbs vcm vdd vss bias
+xlad vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss ladder
 xbuf n3p n3n voutp voutn vbn vbp vdd vss buffer
 xslc n3p n1p osc test vbn vbp vdd vss slicer
 .ends tatune

@@ -88,8 +88,8 @@ class Run:
     def tune(self):
         def replica_edge(vtune):
             self.simulate("trim", {"vtune": vtune})
-            data = self.traces("trim.raw", ["v(rop)", "v(ron)"])
-            return measure.edge_3db(data["frequency"], data["v(rop)"] - data["v(ron)"])
+            data = self.traces("trim.raw", ["v(x1.rop)", "v(x1.ron)"])
+            return measure.edge_3db(data["frequency"], data["v(x1.rop)"] - data["v(x1.ron)"])
 
         vtune, steps = trim.search(replica_edge, VTUNE_LOW, self.vdd - VTUNE_HEADROOM, RIPPLE_EDGE)
         print(f"vtune_v = {vtune:.4f}")
@@ -162,11 +162,23 @@ def testmode(run):
     data = run.traces("ac.raw", ["v(voutp)", "v(voutn)"])
     edge = measure.edge_3db(data["frequency"], differential(data, "v(voutp)", "v(voutn)"))
 
-    run.simulate("testmode", {"vtune": vtune})
-    data = run.traces("testmode.raw", ["v(x1.n3p)", "v(x1.n3n)", "v(osc)"])
+    # short run first, since both runs write testmode.raw
+    top = testmode_top(run)
+    run.simulate("testmode", {"vtune": vtune, "step": GROWTH_LEVEL, "record": GROWTH_RECORD}, top, "testmode_growth")
+    (run.folder / "testmode.raw").replace(run.folder / "testmode_growth.raw")
+    data = run.traces("testmode_growth.raw", TESTMODE_NODES)
+    check_test_pin(data["time"], data["v(test)"], run.vdd)
+    growth = measure.growth_rate(data["time"], differential(data, "v(x1.n3p)", "v(x1.n1p)"),
+                                 TESTMODE_STEP + GROWTH_SKIP, GROWTH_CEILING)
+
+    run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": TESTMODE_RECORD}, top)
+    data = run.traces("testmode.raw", TESTMODE_NODES)
     time = data["time"]
-    swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
+    check_test_pin(time, data["v(test)"], run.vdd)
+    swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), TESTMODE_STEP)
+    across = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
+    periods = measure.period_settling(time, data["v(osc)"], TESTMODE_STEP)
 
     ratio = Ladder.ideal(keep=kept_share(run)).testmode_ratio(amplitude_aware=False)
     error = 100 * abs(counted.frequency * ratio - edge) / edge
@@ -175,10 +187,53 @@ def testmode(run):
     print(f"model_ratio = {ratio:.5f}")
     print(f"edge_error_pct = {error:.3f}")
     print(f"start_us = {(swing.start_time - TESTMODE_STEP) * 1e6:.3f}")
+    print(f"period_settle_us = {periods.time * 1e6:.3f}")
     print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
+    print(f"amplitude_n3_mvpp = {across.amplitude_pp * 1e3:.2f}")
+    print(f"growth_per_s = {growth.rate:.4g}")
+    print(f"growth_window_us = {(growth.end - growth.start) * 1e6:.3f}")
+    print(f"growth_from_us = {(growth.start - TESTMODE_STEP) * 1e6:.3f}")
+    print(f"growth_first_mv = {growth.first_peak * 1e3:.3f}")
+    print(f"growth_last_mv = {growth.last_peak * 1e3:.3f}")
+    print(f"growth_cycles = {growth.cycles}")
 
 
-TESTMODE_STEP = 2e-6
+# ---------------------------------------------------------------- test-mode set-up
+# The growth run needs the envelope well below xtest's clip point (14 to 16 mV
+# of input), which the 10 mV step's ring of about 5.8 mV peak already exceeds.
+
+TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
+TESTMODE_STEP   = 2e-6
+TESTMODE_LEVEL  = 10e-3
+TESTMODE_RECORD = 122e-6
+TEST_ASSERTED   = 0.5e-6
+GROWTH_LEVEL    = 1e-3
+GROWTH_RECORD   = 22e-6
+GROWTH_SKIP     = 1e-6
+GROWTH_CEILING  = 5e-3
+STANDARD_CELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def testmode_top(run):
+    """Top level plus the kit's standard cells, for the inverter that drives test."""
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
+    if not cells.is_file():
+        raise BenchError(f"{cells}: no standard-cell netlist in the PDK")
+    top = run.folder / "testmode_top.spice"
+    top.write_text(f".include {ROOT / 'netlist' / 'tatune.spice'}\n.include {cells}\n")
+    return top
+
+
+def check_test_pin(time, level, vdd):
+    """The driver must hold test low before its edge and high from the step on."""
+    before = level[time < TEST_ASSERTED]
+    after = level[time >= TESTMODE_STEP]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("record does not span the test edge and the step")
+    if before.max() > 0.1 * vdd:
+        raise BenchError(f"test pin reaches {before.max():.3f} V before it is asserted")
+    if after.min() < 0.9 * vdd:
+        raise BenchError(f"test pin falls to {after.min():.3f} V in test mode, below 90% of vdd")
 
 
 def kept_share(run):

@@ -19,6 +19,10 @@ SETTLE_LIMIT     = 0.05
 AMPLITUDE_FLOOR  = 1e-3
 START_FRACTION   = 0.9
 MAXIMUM_GRID     = 2_000_000
+SETTLED_SHARE    = 0.2
+PERIOD_TOLERANCE = 0.005
+GROWTH_CYCLES    = 4
+CYCLE_SPREAD     = 0.2
 
 
 class MeasureError(RuntimeError):
@@ -29,6 +33,20 @@ class Oscillation(NamedTuple):
     frequency: float
     amplitude_pp: float
     start_time: float
+
+
+class Growth(NamedTuple):
+    rate: float
+    start: float
+    end: float
+    first_peak: float
+    last_peak: float
+    cycles: int
+
+
+class PeriodSettling(NamedTuple):
+    time: float
+    period: float
 
 
 # ------------------------------------------------------------------
@@ -236,17 +254,42 @@ def _rising_crossings(grid, x):
     return grid[k] - x[k] * (grid[k + 1] - grid[k]) / (x[k + 1] - x[k])
 
 
+def _after(t, v, t_from, name):
+    """Record from t_from on, resampled onto a uniform grid."""
+    t, v = _time_record(t, v)
+    if not t[0] <= t_from < t[-1]:
+        raise MeasureError(f"{name} {t_from:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    step = float(np.median(np.diff(t[t >= t_from]))) if np.count_nonzero(t >= t_from) > 1 else 0.0
+    step = max(step, (t[-1] - t_from) / MAXIMUM_GRID)
+    grid = np.arange(t_from, t[-1], step)
+    return t, grid, np.interp(grid, t, v), step
+
+
+def _detrended(grid, y, period, step):
+    """A running mean over one period removes drift and the step's level."""
+    width = max(int(round(period / step)), 1)
+    return y - uniform_filter1d(y, width, mode="nearest")
+
+
+def _cycles(grid, x):
+    """Rising crossings, and the time and peak-to-peak swing of each whole cycle between them."""
+    crossings = _rising_crossings(grid, x)
+    stamps, swings = [], []
+    bounds = np.searchsorted(grid, crossings)
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if end - begin < 2:
+            stamps.append(np.nan)
+            swings.append(np.nan)
+            continue
+        segment, times = x[begin:end], grid[begin:end]
+        swings.append(segment.max() - segment.min())
+        stamps.append(0.5 * (times[segment.argmax()] + times[segment.argmin()]))
+    return crossings, np.array(stamps), np.array(swings)
+
+
 def oscillation(t, v, t_step):
     """Frequency, peak-to-peak amplitude and 90% start time of an oscillation."""
-    t, v = _time_record(t, v)
-    if not t[0] <= t_step < t[-1]:
-        raise MeasureError(f"step time {t_step:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
-
-    # uniform grid from the step on
-    step = float(np.median(np.diff(t[t >= t_step]))) if np.count_nonzero(t >= t_step) > 1 else 0.0
-    step = max(step, (t[-1] - t_step) / MAXIMUM_GRID)
-    grid = np.arange(t_step, t[-1], step)
-    y = np.interp(grid, t, v)
+    t, grid, y, step = _after(t, v, t_step, "step time")
 
     record = t[-1] - t[0]
     tail = grid >= t[-1] - 0.4 * record
@@ -255,37 +298,25 @@ def oscillation(t, v, t_step):
         raise MeasureError(
             f"{max(crude.size - 1, 0)} cycles in the last 40% of the record, {MINIMUM_CYCLES} needed: no oscillation")
     period = (crude[-1] - crude[0]) / (crude.size - 1)
+    x = _detrended(grid, y, period, step)
 
-    # a running mean over one period removes drift and the step's level
-    width = max(int(round(period / step)), 1)
-    x = y - uniform_filter1d(y, width, mode="nearest")
-
-    crossings = _rising_crossings(grid, x)
+    crossings, stamps, swings = _cycles(grid, x)
     late = crossings[crossings >= t[-1] - 0.4 * record]
     if late.size < MINIMUM_CYCLES + 1:
         raise MeasureError(
             f"{max(late.size - 1, 0)} cycles in the last 40% of the record, {MINIMUM_CYCLES} needed: no oscillation")
     frequency = (late.size - 1) / (late[-1] - late[0])
+    whole = np.isfinite(swings)
+    stamps, swings = stamps[whole], swings[whole]
 
-    # cycle-by-cycle peak-to-peak envelope
-    stamps, swings = [], []
-    bounds = np.searchsorted(grid, crossings)
-    for begin, end in zip(bounds[:-1], bounds[1:]):
-        if end - begin < 2:
-            continue
-        segment, times = x[begin:end], grid[begin:end]
-        swings.append(segment.max() - segment.min())
-        stamps.append(0.5 * (times[segment.argmax()] + times[segment.argmin()]))
-    stamps, swings = np.array(stamps), np.array(swings)
-
-    final = stamps >= t[-1] - 0.2 * record
+    final = stamps >= t[-1] - SETTLED_SHARE * record
     if np.count_nonzero(final) < 2:
         raise MeasureError("fewer than 2 whole cycles in the last 20% of the record")
     amplitude = float(swings[final].mean())
     if amplitude < AMPLITUDE_FLOOR * np.max(np.abs(y)):
         raise MeasureError(f"final swing of {amplitude:.3g} is negligible against the signal level: no oscillation")
     slope = np.polyfit(stamps[final], swings[final], 1)[0]
-    growth = slope * 0.2 * record / amplitude
+    growth = slope * SETTLED_SHARE * record / amplitude
     if growth > SETTLE_LIMIT:
         raise MeasureError(
             f"envelope still grows {100 * growth:.1f}% over the last 20% of the record: not settled")
@@ -303,3 +334,70 @@ def oscillation(t, v, t_step):
     fraction = (threshold - swings[k]) / (swings[k + 1] - swings[k])
     start = stamps[k] + fraction * (stamps[k + 1] - stamps[k])
     return Oscillation(float(frequency), amplitude, float(start))
+
+
+def growth_rate(t, v, t_from, ceiling, minimum_cycles=GROWTH_CYCLES):
+    """Exponential rate of the envelope in 1/s, fitted over the cycles after t_from whose peak stays below ceiling."""
+    if not (np.isfinite(ceiling) and ceiling > 0):
+        raise MeasureError(f"envelope ceiling {ceiling} is not positive")
+    t, grid, y, step = _after(t, v, t_from, "window start")
+
+    crude = _rising_crossings(grid, y - y.mean())
+    if crude.size < minimum_cycles + 1:
+        raise MeasureError(
+            f"{max(crude.size - 1, 0)} cycles after {t_from:.4g} s, {minimum_cycles} needed: no oscillation to fit")
+    period = float(np.median(np.diff(crude)))
+    x = _detrended(grid, y, period, step)
+
+    # the running mean is lopsided within half a period of the grid's start
+    crossings, stamps, swings = _cycles(grid, x)
+    clean = crossings[:-1] >= grid[0] + period / 2
+    lengths = np.diff(crossings)[clean]
+    stamps, peaks = stamps[clean], swings[clean] / 2
+    if np.any(~np.isfinite(peaks)):
+        raise MeasureError(f"a cycle after {t_from:.4g} s holds fewer than 2 samples: the record is too coarse")
+
+    high = np.flatnonzero(peaks >= ceiling)
+    count = high[0] if high.size else peaks.size
+    if count < minimum_cycles:
+        raise MeasureError(
+            f"{count} cycles after {t_from:.4g} s lie below a peak of {ceiling:.3g} before the envelope "
+            f"reaches it, {minimum_cycles} needed to fit a growth rate")
+    lengths, stamps, peaks = lengths[:count], stamps[:count], peaks[:count]
+    median = np.median(lengths)
+    if np.any(np.abs(lengths / median - 1) > CYCLE_SPREAD):
+        raise MeasureError(
+            f"cycle lengths in the window run from {lengths.min():.4g} to {lengths.max():.4g} s: not one oscillation")
+    if np.any(peaks <= 0):
+        raise MeasureError("a cycle in the window has no swing")
+
+    rate = np.polyfit(stamps, np.log(peaks), 1)[0]
+    return Growth(float(rate), float(stamps[0]), float(stamps[-1]), float(peaks[0]), float(peaks[-1]), int(count))
+
+
+def period_settling(t, v, t_step, tolerance=PERIOD_TOLERANCE):
+    """Time from t_step after which every period of a logic signal lies within tolerance of its settled period."""
+    t, v = _time_record(t, v)
+    if not t[0] <= t_step < t[-1]:
+        raise MeasureError(f"step time {t_step:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    after = t >= t_step
+    low, high = v[after].min(), v[after].max()
+    if high <= low:
+        raise MeasureError("signal is constant after the step: no edges to time")
+    edges = _rising_crossings(t[after], v[after] - 0.5 * (low + high))
+    periods = np.diff(edges)
+
+    record = t[-1] - t[0]
+    final = edges[:-1] >= t[-1] - SETTLED_SHARE * record
+    if np.count_nonzero(final) < MINIMUM_CYCLES:
+        raise MeasureError(
+            f"{np.count_nonzero(final)} periods in the last 20% of the record, {MINIMUM_CYCLES} needed: no oscillation")
+    settled = float(periods[final].mean())
+    off = np.abs(periods / settled - 1) > tolerance
+    if np.any(off[final]):
+        raise MeasureError(
+            f"periods in the last 20% of the record run from {periods[final].min():.5g} to "
+            f"{periods[final].max():.5g} s, beyond {100 * tolerance:g}% of their mean: not settled")
+    outside = np.flatnonzero(off)
+    settle = edges[outside[-1] + 1] if outside.size else edges[0]
+    return PeriodSettling(float(settle - t_step), settled)

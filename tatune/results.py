@@ -11,6 +11,9 @@ from .corners import worst
 
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
+LOGS = ("command.log", "run.log")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class ResultsError(RuntimeError):
@@ -35,6 +38,55 @@ def read_values(path):
     return rows
 
 
+# ------------------------------------------------------------------
+# Per-corner logs of a run
+# ------------------------------------------------------------------
+
+def failed(text, bench):
+    """A bench driver's error line, a Python traceback or an ngspice error."""
+    pattern = re.compile(r"^(%s:\s|Traceback|error\b|fatal\b)" % re.escape(bench), re.I | re.M)
+    return bool(pattern.search(text))
+
+
+def logged(folder, figure, corner):
+    """Values of BENCH.NAME printed in one corner's log, or the reason there are none."""
+    bench, _, name = figure.partition(".")
+    if not bench or not name:
+        raise ResultsError(f"figure {figure!r} is not BENCH.NAME")
+    paths = [path for path in (Path(folder) / bench / corner / log for log in LOGS) if path.is_file()]
+    if not paths:
+        return [], "no log"
+    values = []
+    for path in paths:
+        text = path.read_text(errors="replace")
+        if failed(text, bench):
+            return [], "error"
+        for line in text.splitlines():
+            match = FIGURE.match(line)
+            if not match or match[1] != name:
+                continue
+            if not NUMBER.match(match[2]):
+                raise ResultsError(f"{path}: {name} is printed without a number: {line.strip()!r}")
+            values.append(float(match[2]))
+    return values, (None if values else "not printed")
+
+
+def from_logs(folder, spec, corners):
+    """Worst value at each corner whose log holds the row's figure, and the corners that gave none."""
+    found, missing = {}, {}
+    for corner in spec.get("corners", corners):
+        values, reason = logged(folder, spec["figure"], corner)
+        if reason:
+            missing[corner] = reason
+        else:
+            found[corner] = min(values, key=lambda value: margin(value, spec))
+    return found, missing
+
+
+# ------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------
+
 def margin(value, spec):
     """Distance to the nearer limit, negative when missed."""
     sides = []
@@ -55,7 +107,8 @@ def limit_text(spec):
     return "none"
 
 
-def table(specs, values):
+def table(specs, values, folder=None, corners=()):
+    """Rows with no value in values.csv take their figures from the corners' logs under folder."""
     lines = ["| Row | Limit | Unit | Typical | Worst | At | Status |",
              "|---|---|---|---|---|---|---|"]
     for spec in specs:
@@ -64,24 +117,40 @@ def table(specs, values):
         found = {where: value for where, value in values.get(name, {}).items()
                  if ("sample" in where) == sampled and "sigma" not in where}
         bounded = "min" in spec or "max" in spec
+        missing = {}
+        if not found and bounded and not sampled and folder is not None:
+            found, missing = from_logs(folder, spec, corners)
+        gaps = ""
+        if missing:
+            gaps = "; no figure at " + ", ".join(f"{corner} ({reason})" for corner, reason in missing.items())
         if not found or not bounded:
-            status = "printed only, no limit" if not bounded else "not measured"
+            status = "printed only, no limit" if not bounded else "not measured" + gaps
             lines.append(f"| {name} | {limit_text(spec)} | {unit} | | | | {status} |")
             continue
         place, _ = worst({where: margin(value, spec) for where, value in found.items()}, "min")
         met = all(margin(value, spec) >= 0 for value in found.values())
         typical = "" if sampled or "tt" not in found else f"{found['tt']:g}"
-        status = ("met" if met else "missed") + (" (stretch)" if spec.get("stretch") else "")
+        if not met:
+            status = "missed"
+        elif missing:
+            status = "met elsewhere"
+        else:
+            status = "met"
+        status += (" (stretch)" if spec.get("stretch") else "") + gaps
         lines.append(f"| {name} | {limit_text(spec)} | {unit} | {typical} | {found[place]:g} | {place} | {status} |")
     return "\n".join(lines)
 
 
 def render(limits, config, values_path, readme):
-    specs = [spec for path in (limits, config) for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
+    documents = [tomllib.loads(Path(path).read_text()) for path in (limits, config)]
+    specs = [spec for document in documents for spec in document.get("spec", [])]
+    corners = [corner["name"] for document in documents for corner in document.get("corner", [])]
     text = Path(readme).read_text()
     if BEGIN not in text or END not in text:
         raise ResultsError(f"{readme}: no results markers")
-    body = table(specs, read_values(values_path))
+
+    # each corner's logs sit beside values.csv, in BENCH/CORNER/
+    body = table(specs, read_values(values_path), Path(values_path).parent, corners)
     return re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
 
 

@@ -117,3 +117,35 @@ def test_kept_share_from_the_drawn_copies(tmp_path):
     path.write_text(TERMINATION.replace("XM5TP", "XM5QP"))
     with pytest.raises(BenchError):
         kept_share(SimpleNamespace(netlist=path))
+
+
+# ---------------------------------------------------------------- test pin
+
+def pin_level(time, rise_s, high_v):
+    return np.where(time < rise_s, 0.0, high_v)
+
+
+def test_test_pin_driven_in_time_passes():
+    from tatune.bench import check_test_pin
+
+    time = np.linspace(0, 4e-6, 4001)
+    check_test_pin(time, pin_level(time, 0.501e-6, 1.2), 1.2)
+
+
+@pytest.mark.parametrize("rise_s, high_v", [(0.2e-6, 1.2), (2.5e-6, 1.2), (0.501e-6, 0.9)])
+def test_test_pin_early_late_or_low_fails(rise_s, high_v):
+    from tatune.bench import check_test_pin
+
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(BenchError):
+        check_test_pin(time, pin_level(time, rise_s, high_v), 1.2)
+
+
+def test_missing_standard_cells_fail(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from tatune.bench import testmode_top
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(BenchError, match="standard-cell"):
+        testmode_top(SimpleNamespace(folder=tmp_path))

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from tatune.measure import MeasureError, harmonics, hd3_dbc, oscillation, tone_amplitude, tone_gain_db
+from tatune.measure import (MeasureError, growth_rate, harmonics, hd3_dbc, oscillation, period_settling,
+                            tone_amplitude, tone_gain_db)
 
 
 def uneven_time(t_end, smallest, largest, seed=7):
@@ -190,3 +191,144 @@ def test_oscillation_rejects_garbage():
     v[300] = np.nan
     with pytest.raises(MeasureError):
         oscillation(t, v, STEP_S)
+
+
+# ------------------------------------------------------------------
+# Growth rate
+# ------------------------------------------------------------------
+
+RING_V    = 0.6e-3
+CEILING_V = 5e-3
+RATE      = 1.2e5
+SKIP_S    = 1e-6
+
+
+def ringing(t, rate=RATE, peak=RING_V, f=OSCILLATOR):
+    """Offset, the step's own settling, and a ring growing at rate from the step on."""
+    after = np.clip(t - STEP_S, 0, None)
+    settling = 2e-3 * np.exp(-after / 0.15e-6)
+    wave = peak * np.exp(rate * after) * np.sin(2 * math.pi * f * after)
+    return -2e-3 + np.where(t > STEP_S, wave - settling, 0.0)
+
+
+@pytest.mark.parametrize("rate", [RATE, RATE / 2, -RATE / 2])
+def test_growth_rate_known(rate):
+    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
+    result = growth_rate(t, ringing(t, rate), STEP_S + SKIP_S, CEILING_V)
+    assert result.rate == pytest.approx(rate, rel=0.02)
+    assert result.first_peak == pytest.approx(RING_V * math.exp(rate * (result.start - STEP_S)), rel=0.03)
+    assert result.last_peak == pytest.approx(RING_V * math.exp(rate * (result.end - STEP_S)), rel=0.03)
+    assert result.start - STEP_S >= SKIP_S
+
+
+def test_growth_window_stops_below_the_ceiling():
+    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
+    result = growth_rate(t, ringing(t), STEP_S + SKIP_S, CEILING_V)
+    reaches = STEP_S + math.log(CEILING_V / RING_V) / RATE
+    assert result.last_peak < CEILING_V
+    assert reaches - 1.5 / OSCILLATOR < result.end < reaches
+    assert result.cycles == pytest.approx((result.end - result.start) * OSCILLATOR + 1, abs=0.5)
+
+
+def test_growth_needs_four_cycles_below_the_ceiling():
+    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
+    with pytest.raises(MeasureError, match="needed to fit"):
+        growth_rate(t, ringing(t, peak=3e-3), STEP_S + SKIP_S, CEILING_V)
+    with pytest.raises(MeasureError, match="needed"):
+        growth_rate(t, ringing(t), t[-1] - 3 / OSCILLATOR, CEILING_V)
+
+
+def test_growth_rejects_garbage():
+    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
+    v = ringing(t)
+    with pytest.raises(MeasureError):
+        growth_rate(t, v, t[-1] + 1e-6, CEILING_V)
+    with pytest.raises(MeasureError):
+        growth_rate(t, v, STEP_S + SKIP_S, 0.0)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        growth_rate(t, np.full_like(t, -2e-3), STEP_S + SKIP_S, CEILING_V)
+    noise = 1e-3 * np.random.default_rng(5).standard_normal(t.size)
+    with pytest.raises(MeasureError):
+        growth_rate(t, noise, STEP_S + SKIP_S, CEILING_V)
+    v[400] = np.nan
+    with pytest.raises(MeasureError):
+        growth_rate(t, v, STEP_S + SKIP_S, CEILING_V)
+    with pytest.raises(MeasureError):
+        growth_rate(t[::-1], ringing(t), STEP_S + SKIP_S, CEILING_V)
+
+
+# ------------------------------------------------------------------
+# Period settling and amplitude
+# ------------------------------------------------------------------
+
+PERIOD_S = 1 / OSCILLATOR
+DUTY     = 0.3
+EDGE_S   = 20e-9
+VDD      = 1.2
+
+
+def slicer(periods, start=STEP_S + 0.3e-6):
+    """Logic wave with rising edges a list of periods apart, high for the first 30% of each."""
+    edges = start + np.concatenate(([0.0], np.cumsum(periods)))
+    t = uneven_time(edges[-1] + 0.5 * PERIOD_S, 2e-9, 10e-9)
+    high = np.zeros_like(t)
+    for rise, length in zip(edges[:-1], periods):
+        fall = rise + DUTY * length
+        high = np.maximum(high, np.clip((t - rise) / EDGE_S + 0.5, 0, 1) * np.clip((fall - t) / EDGE_S + 0.5, 0, 1))
+    return t, VDD * high, edges
+
+
+def settled_after(count, wrong=None):
+    periods = np.full(120, PERIOD_S) * (1 + 0.001 * np.sin(np.arange(120)))
+    periods[:count] *= 1.03
+    if wrong is not None:
+        periods[wrong[0]] *= wrong[1]
+    return periods
+
+
+@pytest.mark.parametrize("count", [10, 20, 40])
+def test_period_settling_known(count):
+    t, osc, edges = slicer(settled_after(count))
+    result = period_settling(t, osc, STEP_S)
+    assert result.time == pytest.approx(edges[count] - STEP_S, abs=5e-9)
+    assert result.period == pytest.approx(PERIOD_S, rel=2e-4)
+
+
+@pytest.mark.parametrize("early, late", [(1.04, 0.99), (0.99, 1.04)])
+def test_period_settling_takes_the_last_period_out_of_tolerance(early, late):
+    periods = settled_after(0)
+    periods[15] *= early
+    periods[60] *= late
+    t, osc, edges = slicer(periods)
+    assert period_settling(t, osc, STEP_S).time == pytest.approx(edges[61] - STEP_S, abs=5e-9)
+
+
+def test_period_settling_of_an_inverted_wave_follows_rising_edges():
+    periods = settled_after(20)
+    t, osc, edges = slicer(periods)
+    shifted = period_settling(t, VDD - osc, STEP_S).time
+    assert shifted == pytest.approx(edges[20] + DUTY * periods[20] - STEP_S, abs=5e-9)
+
+
+def test_period_settling_rejects_garbage():
+    t, osc, _ = slicer(settled_after(20))
+    with pytest.raises(MeasureError, match="not settled"):
+        period_settling(*slicer(settled_after(20, (110, 1.01)))[:2], STEP_S)
+    with pytest.raises(MeasureError, match="no edges"):
+        period_settling(t, np.full_like(t, VDD), STEP_S)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        period_settling(*slicer(settled_after(0)[:6])[:2], STEP_S)
+    with pytest.raises(MeasureError):
+        period_settling(t, osc, t[-1] + 1e-6)
+    osc[500] = np.nan
+    with pytest.raises(MeasureError):
+        period_settling(t, osc, STEP_S)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_amplitude_of_a_difference(scale):
+    t = uneven_time(60e-6, 2e-9, 10e-9)
+    ring = scale * growing(t)
+    common = 0.5 + 0.01 * (t > STEP_S)
+    result = oscillation(t, (common + ring / 2) - (common - ring / 2), STEP_S)
+    assert result.amplitude_pp == pytest.approx(scale * 2 * LIMIT_V, rel=1e-2)

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import pytest
 
-from tatune.results import ResultsError, margin, read_values, table
+from tatune.results import ResultsError, margin, read_values, render, table
 
 EDGE = {"name": "edge", "min": 0.96, "max": 1.04, "unit": "MHz"}
 NOISE = {"name": "noise", "max": 250, "unit": "uV"}
@@ -43,3 +43,118 @@ def test_missing_and_garbled_values_fail(tmp_path):
         read_values(write(tmp_path, "this is not,a values file\n1,2\n"))
     with pytest.raises(ResultsError):
         read_values(write(tmp_path, "row,where,value,unit,netlist\nedge,tt,fast,MHz,schematic\n"))
+
+
+# ---------------------------------------------------------------- figures from the corners' logs
+
+LIMITS = """
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_cold"
+[[corner]]
+name = "ff_hot"
+
+[[spec]]
+name   = "testmode_start"
+figure = "testmode.start_us"
+max    = 20
+unit   = "us"
+
+[[spec]]
+name   = "edge"
+figure = "ac.f3db_mhz"
+min    = 0.96
+max    = 1.04
+unit   = "MHz"
+"""
+
+CONFIG = """
+[[spec]]
+name    = "hot_only"
+figure  = "testmode.start_us"
+max     = 50
+unit    = "us"
+corners = ["ff_hot"]
+reason  = "one corner"
+"""
+
+README = "# tatune\n\n<!-- results begin -->\nold table\n<!-- results end -->\n\nmore text\n"
+
+
+def run_tree(tmp_path, logs, values="edge,tt,1.01,MHz,schematic\n"):
+    """A spec folder as a signoff run leaves it, with one log for each (bench, corner)."""
+    spec = tmp_path / "build" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
+    for (bench, corner, log), text in logs.items():
+        folder = spec / bench / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / log).write_text(text)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "config.toml").write_text(CONFIG)
+    (tmp_path / "README.md").write_text(README)
+    return [tmp_path / "limits.toml", tmp_path / "config.toml", spec / "values.csv", tmp_path / "README.md"]
+
+
+def rows(text):
+    return {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+
+
+def test_corners_that_ran_fill_a_row_without_values(tmp_path):
+    paths = run_tree(tmp_path, {
+        ("testmode", "tt", "command.log"): "vtune_v = 0.7551\nstart_us = 42.789\nedge_error_pct = 1.4\n",
+        ("testmode", "ss_cold", "command.log"): "start_us = 31.5\n",
+        ("testmode", "ff_hot", "command.log"): "vtune_v = 0.7356\ntestmode: envelope still grows: not settled\n",
+    })
+    text = render(*paths)
+    line = rows(text)["testmode_start"]
+    assert line == "| testmode_start | at most 20 | us | 42.789 | 42.789 | tt | missed; no figure at ff_hot (error) |"
+    assert rows(text)["edge"].endswith("| 1.01 | tt | met |")
+    assert rows(text)["hot_only"].endswith("| | | | not measured; no figure at ff_hot (error) |")
+    assert text.endswith("<!-- results end -->\n\nmore text\n")
+
+
+@pytest.mark.parametrize("order", [("12.0", "15.5"), ("15.5", "12.0")])
+def test_worst_logged_corner_in_both_orders(tmp_path, order):
+    paths = run_tree(tmp_path, {
+        ("testmode", "tt", "command.log"): f"start_us = {order[0]}\n",
+        ("testmode", "ss_cold", "command.log"): f"start_us = {order[1]}\n",
+        ("testmode", "ff_hot", "run.log"): "start_us = 9\nstart_us = 14\n",
+    })
+    line = rows(render(*paths))["testmode_start"]
+    worst_corner = "tt" if order[0] == "15.5" else "ss_cold"
+    assert f"| {float(order[0]):g} | 15.5 | {worst_corner} | met |" in line
+    assert "at most 20 | us |" in line
+
+
+def test_met_corners_with_one_missing_log_are_not_met(tmp_path):
+    paths = run_tree(tmp_path, {
+        ("testmode", "tt", "command.log"): "start_us = 12\n",
+        ("testmode", "ss_cold", "command.log"): "vtune_v = 0.8\n",
+    })
+    line = rows(render(*paths))["testmode_start"]
+    assert line.endswith("| 12 | tt | met elsewhere; no figure at ss_cold (not printed), ff_hot (no log) |")
+
+
+def test_ngspice_error_voids_a_corner(tmp_path):
+    paths = run_tree(tmp_path, {
+        ("testmode", "tt", "command.log"): "start_us = 12\n",
+        ("testmode", "ss_cold", "run.log"): "start_us = 11\nError: no such vector onoise\n",
+        ("testmode", "ff_hot", "command.log"): "start_us = 13\nTraceback (most recent call last):\n",
+    })
+    line = rows(render(*paths))["testmode_start"]
+    assert line.endswith("no figure at ss_cold (error), ff_hot (error) |")
+
+
+def test_garbled_figure_in_a_log_fails(tmp_path):
+    paths = run_tree(tmp_path, {("testmode", "tt", "command.log"): "start_us = fast\n"})
+    with pytest.raises(ResultsError, match="without a number"):
+        render(*paths)
+
+
+def test_missing_values_file_fails_even_with_logs(tmp_path):
+    paths = run_tree(tmp_path, {("testmode", "tt", "command.log"): "start_us = 12\n"})
+    paths[2].unlink()
+    with pytest.raises(ResultsError):
+        render(*paths)

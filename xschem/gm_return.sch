@@ -18,40 +18,42 @@ C {iopin.sym} -380 -330 0 0 {name=p8 lab=cmfbb}
 C {iopin.sym} -380 -300 0 0 {name=p9 lab=vtune}
 C {iopin.sym} -380 -270 0 0 {name=p10 lab=vbp}
 C {iopin.sym} -380 -240 0 0 {name=p11 lab=vbpc}
-C {iopin.sym} -380 -210 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -380 -180 0 0 {name=p13 lab=vss}
+C {iopin.sym} -380 -210 0 0 {name=p12 lab=vbn}
+C {iopin.sym} -380 -180 0 0 {name=p13 lab=vbs}
+C {iopin.sym} -380 -150 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -380 -120 0 0 {name=p15 lab=vss}
 T {Input stack} 0 -580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPP l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MPP l=2u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -510 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 -450 0 1 {name=l3 lab=xp}
+C {lab_pin.sym} 20 -450 0 1 {name=l3 lab=dp}
 C {lab_pin.sym} 20 -480 0 1 {name=l4 lab=vdd}
-T {1.5 units: follower current} 60 -490 0 0 0.2 0.2 {}
+T {twice the cell: follower current and the folded share} 60 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -480 0 0 {name=MQP l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -510 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 -480 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 320 -450 0 1 {name=l7 lab=gp}
 C {lab_pin.sym} 320 -480 0 1 {name=l8 lab=vdd}
-T {half unit for the cascode gate} 360 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M1P l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -410 0 1 {name=l9 lab=xp}
+T {two thirds of a unit for the cascode gate} 360 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M1P l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -410 0 1 {name=l9 lab=dp}
 C {lab_pin.sym} -20 -380 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 -380 0 1 {name=l12 lab=vss}
 T {follower, weak inversion} 60 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=MGP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -380 0 0 {name=MGP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -410 0 1 {name=l13 lab=gp}
 C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=gp}
 C {lab_pin.sym} 320 -350 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} 320 -380 0 1 {name=l16 lab=vss}
-T {cascode gate rides on S, puts the copy drain about 0.1 V above S} 360 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode gate rides on S; density of the cascodes, so the copy drain sits at S} 360 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=M3P l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=xp}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=vss}
-T {two units carry 2 I1} 60 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M3P2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two mirror masters carry twice the cell's current; 1 um fingers} 60 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=M3P2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -310 0 1 {name=l21 lab=sp}
 C {lab_pin.sym} 280 -280 0 0 {name=l22 lab=xp}
 C {lab_pin.sym} 320 -250 0 1 {name=l23 lab=vss}
@@ -61,33 +63,33 @@ C {lab_pin.sym} 620 -310 0 1 {name=l25 lab=xp}
 C {lab_pin.sym} 580 -280 0 0 {name=l26 lab=xp}
 C {lab_pin.sym} 620 -250 0 1 {name=l27 lab=sp}
 C {lab_pin.sym} 620 -280 0 1 {name=l28 lab=vss}
-T {off in operation; carries the source current into S when the follower starves} 660 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -480 0 0 {name=MPN l=2u w=24u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off in operation; clamps X to S when the follower starves} 660 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -480 0 0 {name=MPN l=2u w=42u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -510 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 880 -480 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 920 -450 0 1 {name=l31 lab=xn}
+C {lab_pin.sym} 920 -450 0 1 {name=l31 lab=dn}
 C {lab_pin.sym} 920 -480 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MQN l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -510 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1180 -480 0 0 {name=l34 lab=vbp}
 C {lab_pin.sym} 1220 -450 0 1 {name=l35 lab=gn}
 C {lab_pin.sym} 1220 -480 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -380 0 0 {name=M1N l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -410 0 1 {name=l37 lab=xn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -380 0 0 {name=M1N l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 -410 0 1 {name=l37 lab=dn}
 C {lab_pin.sym} 880 -380 0 0 {name=l38 lab=inn}
 C {lab_pin.sym} 920 -350 0 1 {name=l39 lab=sn}
 C {lab_pin.sym} 920 -380 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -380 0 0 {name=MGN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -380 0 0 {name=MGN l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -410 0 1 {name=l41 lab=gn}
 C {lab_pin.sym} 1180 -380 0 0 {name=l42 lab=gn}
 C {lab_pin.sym} 1220 -350 0 1 {name=l43 lab=sn}
 C {lab_pin.sym} 1220 -380 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=M3N l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -310 0 1 {name=l45 lab=sn}
 C {lab_pin.sym} 880 -280 0 0 {name=l46 lab=xn}
 C {lab_pin.sym} 920 -250 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 920 -280 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M3N2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -280 0 0 {name=M3N2 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -310 0 1 {name=l49 lab=sn}
 C {lab_pin.sym} 1180 -280 0 0 {name=l50 lab=xn}
 C {lab_pin.sym} 1220 -250 0 1 {name=l51 lab=vss}
@@ -98,24 +100,24 @@ C {lab_pin.sym} 1480 -280 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 1520 -250 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 1520 -280 0 1 {name=l56 lab=vss}
 T {Tuning} 0 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR l=2.4u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR1 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l57 lab=sp}
 C {lab_pin.sym} -20 -100 0 0 {name=l58 lab=vtune}
 C {lab_pin.sym} 20 -70 0 1 {name=l59 lab=sn}
 C {lab_pin.sym} 20 -100 0 1 {name=l60 lab=vss}
-T {two triode units: R/2 keeps G with 1:2 mirrors} 60 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.4u w=1.05u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {triode pair at 2G, as in the cell; each output copies half of the masters} 60 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l61 lab=sp}
 C {lab_pin.sym} 280 -100 0 0 {name=l62 lab=vtune}
 C {lab_pin.sym} 320 -70 0 1 {name=l63 lab=sn}
 C {lab_pin.sym} 320 -100 0 1 {name=l64 lab=vss}
 T {Output A} 2000 -580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MOAP l=2u w=12.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -480 0 0 {name=MOAP l=2u w=11.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -510 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1980 -480 0 0 {name=l66 lab=vbp}
 C {lab_pin.sym} 2020 -450 0 1 {name=l67 lab=pap}
 C {lab_pin.sym} 2020 -480 0 1 {name=l68 lab=vdd}
-T {fixed share of the source, a little over the sink so the trim sits mid-range} 2060 -490 0 0 0.2 0.2 {}
+T {fixed share of the source; with the trimmed share it matches the sink} 2060 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -480 0 0 {name=MMAP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 -510 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 2130 -480 0 0 {name=l70 lab=cmfba}
@@ -128,19 +130,19 @@ C {lab_pin.sym} 1980 -380 0 0 {name=l74 lab=vbpc}
 C {lab_pin.sym} 2020 -350 0 1 {name=l75 lab=oap}
 C {lab_pin.sym} 2020 -380 0 1 {name=l76 lab=vdd}
 T {cascode} 2060 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -280 0 0 {name=MCAP l=1.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -280 0 0 {name=MCAP l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -310 0 1 {name=l77 lab=oap}
 C {lab_pin.sym} 1980 -280 0 0 {name=l78 lab=gp}
 C {lab_pin.sym} 2020 -250 0 1 {name=l79 lab=cap}
 C {lab_pin.sym} 2020 -280 0 1 {name=l80 lab=vss}
-T {cascode, W/L 16 and long for output resistance} 2060 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode at the density of MG, so the copy drain tracks S} 2060 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M5AP l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -210 0 1 {name=l81 lab=cap}
 C {lab_pin.sym} 1980 -180 0 0 {name=l82 lab=xp}
 C {lab_pin.sym} 2020 -150 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2020 -180 0 1 {name=l84 lab=vss}
 T {half of M3 and its twin} 2060 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -480 0 0 {name=MOAN l=2u w=12.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -480 0 0 {name=MOAN l=2u w=11.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -510 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2280 -480 0 0 {name=l86 lab=vbp}
 C {lab_pin.sym} 2320 -450 0 1 {name=l87 lab=pan}
@@ -155,23 +157,23 @@ C {lab_pin.sym} 2320 -410 0 1 {name=l93 lab=pan}
 C {lab_pin.sym} 2280 -380 0 0 {name=l94 lab=vbpc}
 C {lab_pin.sym} 2320 -350 0 1 {name=l95 lab=oan}
 C {lab_pin.sym} 2320 -380 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -280 0 0 {name=MCAN l=1.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -280 0 0 {name=MCAN l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -310 0 1 {name=l97 lab=oan}
 C {lab_pin.sym} 2280 -280 0 0 {name=l98 lab=gn}
 C {lab_pin.sym} 2320 -250 0 1 {name=l99 lab=can}
 C {lab_pin.sym} 2320 -280 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -180 0 0 {name=M5AN l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 -210 0 1 {name=l101 lab=can}
 C {lab_pin.sym} 2280 -180 0 0 {name=l102 lab=xn}
 C {lab_pin.sym} 2320 -150 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 2320 -180 0 1 {name=l104 lab=vss}
 T {Output B} 2800 -580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -480 0 0 {name=MOBP l=2u w=12.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -480 0 0 {name=MOBP l=2u w=11.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -510 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 2780 -480 0 0 {name=l106 lab=vbp}
 C {lab_pin.sym} 2820 -450 0 1 {name=l107 lab=pbp}
 C {lab_pin.sym} 2820 -480 0 1 {name=l108 lab=vdd}
-T {fixed share of the source, a little over the sink so the trim sits mid-range} 2860 -490 0 0 0.2 0.2 {}
+T {fixed share of the source; with the trimmed share it matches the sink} 2860 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -480 0 0 {name=MMBP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 -510 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2930 -480 0 0 {name=l110 lab=cmfbb}
@@ -184,19 +186,19 @@ C {lab_pin.sym} 2780 -380 0 0 {name=l114 lab=vbpc}
 C {lab_pin.sym} 2820 -350 0 1 {name=l115 lab=obp}
 C {lab_pin.sym} 2820 -380 0 1 {name=l116 lab=vdd}
 T {cascode} 2860 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=MCBP l=1.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -280 0 0 {name=MCBP l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -310 0 1 {name=l117 lab=obp}
 C {lab_pin.sym} 2780 -280 0 0 {name=l118 lab=gp}
 C {lab_pin.sym} 2820 -250 0 1 {name=l119 lab=cbp}
 C {lab_pin.sym} 2820 -280 0 1 {name=l120 lab=vss}
-T {cascode, W/L 16 and long for output resistance} 2860 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode at the density of MG, so the copy drain tracks S} 2860 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=M5BP l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -210 0 1 {name=l121 lab=cbp}
 C {lab_pin.sym} 2780 -180 0 0 {name=l122 lab=xp}
 C {lab_pin.sym} 2820 -150 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2820 -180 0 1 {name=l124 lab=vss}
 T {half of M3 and its twin} 2860 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -480 0 0 {name=MOBN l=2u w=12.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -480 0 0 {name=MOBN l=2u w=11.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -510 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 3080 -480 0 0 {name=l126 lab=vbp}
 C {lab_pin.sym} 3120 -450 0 1 {name=l127 lab=pbn}
@@ -211,12 +213,12 @@ C {lab_pin.sym} 3120 -410 0 1 {name=l133 lab=pbn}
 C {lab_pin.sym} 3080 -380 0 0 {name=l134 lab=vbpc}
 C {lab_pin.sym} 3120 -350 0 1 {name=l135 lab=obn}
 C {lab_pin.sym} 3120 -380 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -280 0 0 {name=MCBN l=1.5u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -280 0 0 {name=MCBN l=1u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -310 0 1 {name=l137 lab=obn}
 C {lab_pin.sym} 3080 -280 0 0 {name=l138 lab=gn}
 C {lab_pin.sym} 3120 -250 0 1 {name=l139 lab=cbn}
 C {lab_pin.sym} 3120 -280 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -180 0 0 {name=M5BN l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 -210 0 1 {name=l141 lab=cbn}
 C {lab_pin.sym} 3080 -180 0 0 {name=l142 lab=xn}
 C {lab_pin.sym} 3120 -150 0 1 {name=l143 lab=vss}
@@ -252,3 +254,31 @@ C {lab_pin.sym} 800 170 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 140 0 0 {name=CW10 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 900 110 0 1 {name=l163 lab=obn}
 C {lab_pin.sym} 900 170 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -480 0 0 {name=MFP l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -510 0 1 {name=l165 lab=dp}
+C {lab_pin.sym} 580 -480 0 0 {name=l166 lab=vbs}
+C {lab_pin.sym} 620 -450 0 1 {name=l167 lab=xp}
+C {lab_pin.sym} 620 -480 0 1 {name=l168 lab=vdd}
+T {folds the follower drain up by its VGS; short, so the fold node stays fast} 660 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -380 0 0 {name=MSP l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -410 0 1 {name=l169 lab=xp}
+C {lab_pin.sym} 580 -380 0 0 {name=l170 lab=vbn}
+C {lab_pin.sym} 620 -350 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 620 -380 0 1 {name=l172 lab=vss}
+T {sink of the folded share, one unit} 660 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -480 0 0 {name=MFN l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -510 0 1 {name=l173 lab=dn}
+C {lab_pin.sym} 1780 -480 0 0 {name=l174 lab=vbs}
+C {lab_pin.sym} 1820 -450 0 1 {name=l175 lab=xn}
+C {lab_pin.sym} 1820 -480 0 1 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -380 0 0 {name=MSN l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -410 0 1 {name=l177 lab=xn}
+C {lab_pin.sym} 1780 -380 0 0 {name=l178 lab=vbn}
+C {lab_pin.sym} 1820 -350 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 1820 -380 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 140 0 0 {name=CW11 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1000 110 0 1 {name=l181 lab=dp}
+C {lab_pin.sym} 1000 170 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 140 0 0 {name=CW12 model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 1100 110 0 1 {name=l183 lab=dn}
+C {lab_pin.sym} 1100 170 0 1 {name=l184 lab=vss}
