@@ -410,6 +410,97 @@ def loops(run):
 
 
 # ------------------------------------------------------------------
+# Follower headroom
+# ------------------------------------------------------------------
+
+# Follower devices of each cell, as named in its schematic
+FOLLOWERS = {
+    "gm_cell":   ("xm1p", "xm1n"),
+    "gm_term":   ("xm1p", "xm1n"),
+    "gm_return": ("xm1p", "xm1n"),
+    "bias":      ("xmfollower",),
+}
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\.ends\b", re.I)
+
+
+def instances(text):
+    """Subcircuit name to its list of (instance, subcircuit or model) pairs."""
+    table, current = {}, None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line[0] in "*+":
+            continue
+        if match := SUBCKT.match(line):
+            current = table.setdefault(match[1].lower(), [])
+        elif ENDS.match(line):
+            current = None
+        elif current is not None and line[0] in "xX":
+            words = [word for word in line.split() if "=" not in word]
+            current.append((words[0].lower(), words[-1].lower()))
+    return table
+
+
+def follower_paths(text, top="tuned", prefix="x1"):
+    """Device paths of every follower below TOP, with the cell that holds each."""
+    table = instances(text)
+    if top not in table:
+        raise BenchError(f"no subcircuit {top} in the netlists")
+    found = []
+
+    def walk(cell, path):
+        for name, child in table.get(cell, []):
+            if name in FOLLOWERS.get(cell, ()) and child.startswith("sg13_lv_nmos"):
+                found.append((f"{path}.{name}", cell))
+            elif child in table:
+                walk(child, f"{path}.{name}")
+
+    walk(top, prefix)
+    cells = {cell for _, cell in found}
+    missing = [cell for cell in FOLLOWERS if cell not in cells]
+    if missing:
+        raise BenchError(f"no follower found in {', '.join(missing)}")
+    return found
+
+
+def headroom(run):
+    vtune = run.tune()
+    text = run.netlist.read_text()
+    for name in ("tatune.spice", "ladder.spice", "gyrator.spice"):
+        path = ROOT / "netlist" / name
+        if path.is_file():
+            text += "\n" + path.read_text()
+    text += "\n" + (ROOT / "bench" / "replica.spice").read_text()
+    paths = follower_paths(text)
+
+    probes = [".control", "op"]
+    for path, _ in paths:
+        device = f"@n.{path}.nsg13_lv_nmos"
+        probes.append(f"print {device}[vds] {device}[vdss]")
+    probes.append(".endc")
+    (run.folder / "headroom_probes.spice").write_text("\n".join(probes) + "\n")
+
+    run.simulate("headroom", {"vtune": vtune})
+    log = (run.folder / "headroom.log").read_text()
+    margins = []
+    for path, cell in paths:
+        device = re.escape(f"@n.{path}.nsg13_lv_nmos")
+        values = {}
+        for quantity in ("vds", "vdss"):
+            match = re.search(r"^%s\[%s\]\s*=\s*(\S+)" % (device, quantity), log, re.M | re.I)
+            if not match:
+                raise BenchError(f"no {quantity} printed for {path}")
+            values[quantity] = float(match[1])
+        margins.append((values["vds"] - values["vdss"], path, cell))
+    for cell in FOLLOWERS:
+        least = min(margin for margin, _, owner in margins if owner == cell)
+        print(f"{cell}_margin_mv = {least * 1e3:.1f}")
+    margin = min(margins)[0]
+    print(f"follower_count = {len(margins)}")
+    print(f"follower_margin_mv = {margin * 1e3:.1f}")
+
+
+# ------------------------------------------------------------------
 # Start-up and recovery
 # ------------------------------------------------------------------
 
@@ -472,6 +563,7 @@ BENCHES = {
     "loops": loops,
     "startup": startup,
     "cmdip": cmdip,
+    "headroom": headroom,
 }
 
 

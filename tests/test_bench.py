@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tatune.bench import BenchError, break_loop, loop_margin, settling
+from tatune.bench import BenchError, break_loop, follower_paths, loop_margin, settling
 
 FREQUENCY = np.logspace(3, 9, 2001)
 
@@ -149,3 +149,59 @@ def test_missing_standard_cells_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(BenchError, match="standard-cell"):
         testmode_top(SimpleNamespace(folder=tmp_path))
+
+
+# ---------------------------------------------------------------- follower paths
+# A small hierarchy with every cell that holds followers, two levels deep.
+
+HIERARCHY = """
+.subckt gm_cell inp inn vdd vss
+XM1P dp inp sp vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+XM1N dn inn sn vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+XM3P sp xp vss vss sg13_lv_nmos w=4u l=2u ng=4 m=1
+.ends gm_cell
+.subckt gm_term inp inn vdd vss
+XM1P dp inp sp vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+XM1N dn inn sn vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+.ends gm_term
+.subckt gm_return inp inn vdd vss
+XM1P dp inp sp vss sg13_lv_nmos w=20u l=1u ng=4 m=1
+XM1N dn inn sn vss sg13_lv_nmos w=20u l=1u ng=4 m=1
+.ends gm_return
+.subckt bias vcm vdd vss
+XMFOLLOWER fold vcm vbs vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+.ends bias
+.subckt gyrator a b vdd vss
+xg1 a b vdd vss gm_term
+xg3 b a vdd vss gm_term
+.ends gyrator
+.subckt ladder a b vdd vss
+xin a b vdd vss gm_cell
+xgy a b vdd vss gyrator
+xgl b a vdd vss gm_return
+.ends ladder
+.subckt tuned a b vdd vss
+xbias a vdd vss bias
+xlad a b vdd vss ladder
+.ends tuned
+"""
+
+
+def test_followers_are_found_at_every_depth():
+    found = dict(follower_paths(HIERARCHY))
+    assert found["x1.xlad.xgy.xg3.xm1n"] == "gm_term"
+    assert found["x1.xbias.xmfollower"] == "bias"
+    assert found["x1.xlad.xin.xm1p"] == "gm_cell"
+    assert len(found) == 9
+    assert "x1.xlad.xin.xm3p" not in found
+
+
+def test_a_cell_without_its_follower_fails():
+    text = HIERARCHY.replace("XMFOLLOWER fold vcm vbs vss", "XMSHIFTED fold vcm vbs vss")
+    with pytest.raises(BenchError, match="bias"):
+        follower_paths(text)
+
+
+def test_a_missing_top_fails():
+    with pytest.raises(BenchError, match="tuned"):
+        follower_paths(HIERARCHY.replace("tuned", "other"))
