@@ -12,13 +12,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= tt
 
-.PHONY: all deps netlist main test sim results crossings clean
+.PHONY: all deps netlist layout rules main test sim results crossings clean
 
 all: deps netlist main
 
 # ---------------------------------------------------------------- Python
 deps:
-	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest, klayout.db" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---------------------------------------------------------------- schematics
@@ -34,18 +34,44 @@ build/xschem/%.spice: xschem/%.sch
 	done
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "$@: no subcircuit $* in the netlist"; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- layout
+# Magic draws the gyrator; after a Tcl error its log lacks the last line.
+# The LVS reference is the gm_term and cmfb netlists without the kit's
+# estimated wire loads (cparasitic), which the drawn block replaces.
+layout: build/layout/gyrator.gds
+
+build/layout/gyrator.gds: layout/gyrator.tcl build/xschem/gm_term.spice build/xschem/cmfb.spice
+	@mkdir -p build/layout/lvs
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  ../../layout/gyrator.tcl </dev/null >magic.log 2>&1; \
+	  grep -q '^gyrator: wrote' magic.log && ! grep -q 'Error' magic.log || \
+	  { tail -20 magic.log; rm -f gyrator.gds; exit 1; }
+	@for cell in gm_term cmfb; do \
+	  grep -v ' cparasitic ' build/xschem/$$cell.spice > build/layout/lvs/$$cell.spice; \
+	done
+
+# signoff takes no command bench that leaves its netlist unread, so the
+# project's own LU.b and wide-metal measure of the drawn GDS runs here.
+rules: layout
+	$(PYTHON) -m tatune.rules build/layout/gyrator.gds --cell gyrator | tee build/layout/rules.log
+	@grep -qx 'lu_b_violations = 0' build/layout/rules.log && \
+	  grep -qx 'wide_space_violations = 0' build/layout/rules.log || \
+	  { echo "rules: the drawn gyrator breaks LU.b or the wide-metal spacing"; exit 1; }
+
 # ---------------------------------------------------------------- main job
 # The test-mode rows are pending (signoff/pending), so their miss is printed
 # here and does not stop the main job.
-main: deps netlist
+main: deps netlist layout
 	signoff sim signoff/tatune.toml ac --corner tt --samples 0
 	-signoff sim signoff/tatune.toml testmode --corner tt --samples 0
 
-sim: deps netlist
+sim: deps netlist layout
 	signoff sim signoff/tatune.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # ---------------------------------------------------------------- tests and sign-off
-test: deps netlist
+test: deps netlist layout rules
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -58,7 +84,7 @@ test: deps netlist
 # Outside CI: each block's shortest bench once at every crossing corner of
 # crossings/tatune.toml (ac filter, loops transconductor and buffer, cmfb,
 # startup bias, testmode xtest and slicer). A missed row does not stop the rest.
-crossings: deps netlist
+crossings: deps netlist layout
 	@status=0; for corner in ss_cold_bcs ff_hot_wcs ff_hot_high; do \
 	  for bench in ac loops cmfb startup testmode; do \
 	    signoff sim crossings/tatune.toml $$bench --corner $$corner --samples 0 \

@@ -1,6 +1,7 @@
-* tatune resnoise: thermal noise of the bias cell's poly resistors against 4kT/R
+* tatune resnoise: thermal noise of the kit's poly resistors against 4kT/R
 
-* each resistor alone, at the bias cell's size, fed 1 uA
+* each resistor alone, fed 1 uA: rppd at the bias core's size, rhigh at
+* the size of the first bias cell's vcm shift
 irppd   0      rppd    dc 1u ac 1
 xrppd   rppd   0  0    rppd w=1u l=69u
 irhigh  0      rhigh   dc 1u ac 1

@@ -127,3 +127,93 @@ bottom devices and their copies were drawn with equal 2 um fingers and each
 steered share got its own copy, the same samples read 0.964 to 1.035 MHz. The
 row is met, but the lowest sample is 4 kHz from its limit. The replica has its
 own bias cell and CMFB, and nothing yet matches it to the ladder.
+
+11 Follower headroom at ff_hot
+==============================
+
+The follower and the mirror master share one window, the master's gate
+voltage, so at ff_hot (ff, 85 C, 1.08 V) the followers of the first cut sat
+8 to 16 mV above saturation (headroom bench, first cut). A resistor level shift
+between the follower drain and the master gate was weighed first. With the
+mirror gates on the shifted node, its RC pole fell near 8 to 60 MHz, inside
+the follower loop, unless the resistor was bypassed by about 1 pF a side. The
+follower drain is now folded up through a PMOS (MF) whose gate sits on vbs, a
+copy of the follower source level from the bias cell, and the folded share is
+sunk on vbn. The follower keeps 0.28 to 0.5 V above saturation at every corner
+(headroom bench), and the master may run in strong inversion.
+
+12 Folded follower resting off
+==============================
+
+With the fold device's gate on the cell's own follower source, an operating
+point with the follower off exists: the source rises, the fold device turns
+off, the master gate stays low and nothing pulls the source down (seen in the
+operating point of a single cell at tt and ff_hot). In the cells the fold
+gate now sits on the bias line vbs. In the bias cell's replica the fold
+device's gate is grounded, so the replica cannot rest with its master gate low.
+
+13 Fold node pole
+=================
+
+A wide fold device (16u/1u) put its gate capacitance on the fold node, whose
+pole then sat near the follower loop's unity-gain frequency, and the loop's
+phase margin fell to 36 to 47 degrees (loops bench, tt). A short fold device
+(4u/0.5u), a narrower follower (10u/1u) and a larger folded share (8 uA, half
+a unit) give 58 to 69 degrees at every corner.
+
+14 Triode device against loop margin
+====================================
+
+Two triode devices of 4.5u/9.6u each cut the mismatch of the cell but put
+about 0.3 pF on each follower source, a pole inside the follower loop: with
+the wide fold device of section 13 still in place the loop's phase margin was
+7 degrees at tt (loops bench). With the short fold device, 2.7u/5.12u still
+gave 48 degrees at ff_cold. The pair is now 1.35u/2.56u each (58 degrees or more).
+See section 17 for what this costs in mismatch.
+
+15 Output conductance
+=====================
+
+With 1:1 copies of the master, every output carried the whole master current,
+and its NMOS cascode sat near the edge of saturation at ff_hot, so the output
+conductance stayed at 0.35 to 0.64 uS over the corners (cell bench, a single
+transconductor with its outputs held at vcm, outside CI) whatever the cascode
+length. Each output now copies half of the master through a triode pair of
+2G, and the cascode gate is set by a diode at the cascode's own current
+density, so the copy drain tracks the follower source. The same bench gives
+0.08 to 0.17 uS an output.
+
+16 Node common mode against the input cell
+==========================================
+
+The ladder cells' input common mode is the node level that the CMFB holds,
+while xin sees the driving stage's vcm. A node offset of 20 to 47 mV moved the
+ladder cells' G against xin's by up to 16% and the DC gain to +1.6 dB at
+ss_cold (ac bench). The cause was the folded share, sunk by a device of another
+length than the unit diode, so it did not track the PMOS sources over the
+corners. The sink now has the unit's length, and the fixed PMOS share was set
+so that the CMFB sits mid-range. The node offsets are -5 to +10 mV and the DC
+gain -0.36 to +0.01 dB at the five corners.
+
+17 Edge spread over mismatch
+============================
+
+The replica section had its own bias cell, so a bias mismatch between replica
+and filter moved the edge. The replica now sits on the filter's bias lines.
+Three attempts at the cells' own mismatch are recorded, all on 8 fixed-seed
+samples at tt (edge_mismatch row) or on pairs of cells (a cell bench outside
+CI, 16 to 20 samples).
+
+1. Larger triode devices. Four times the area brought the cell-to-cell spread
+   from 1.26% to 1.00%, and costs the loop margin of section 14.
+2. Strong-inversion mirror masters (4u/2u) brought the spread of one output
+   against the other from 1.13% to 0.56%, with the follower source raised to
+   keep the copies saturated.
+3. The replica's feedback cell replaced by a return cell, on the idea that its
+   larger devices average. The return cell has the same triode pair as a
+   ladder cell, so nothing averaged, and the edge moved 1.8% systematically.
+   Reverted.
+
+The triode pair's threshold mismatch over its overdrive (about 0.17 V at tt)
+remains the largest part, followed by the follower's. The 8 samples read 0.963
+to 1.025 MHz (sigma 1.9%), against the target of 0.8%.

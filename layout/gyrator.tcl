@@ -11,22 +11,22 @@
 
 #   device  model  w      l      units  fingers  drain   gate    source
 set gm_term_devices {
-    MPP     pmos   21     2      2      2        dp      vbp     vdd
-    MPN     pmos   21     2      2      2        dn      vbp     vdd
-    MQP     pmos   4      2      2      1        gp      vbp     vdd
-    MQN     pmos   4      2      2      1        gn      vbp     vdd
-    MFP     pmos   4      0.5    2      1        xp      vbs     dp
-    MFN     pmos   4      0.5    2      1        xn      vbs     dn
+    MPP     pmos   21     2      3      1        dp      vbp     vdd
+    MPN     pmos   21     2      3      1        dn      vbp     vdd
+    MQP     pmos   4      2      1      1        gp      vbp     vdd
+    MQN     pmos   4      2      1      1        gn      vbp     vdd
+    MFP     pmos   4      0.5    1      1        xp      vbs     dp
+    MFN     pmos   4      0.5    1      1        xn      vbs     dn
     M1P     nmos   10     1      2      1        dp      inp     sp
     M1N     nmos   10     1      2      1        dn      inn     sn
     MGP     nmos   8      1      2      1        gp      gp      sp
     MGN     nmos   8      1      2      1        gn      gn      sn
     M3P     nmos   4      2      2      2        sp      xp      vss
     M3N     nmos   4      2      2      2        sn      xn      vss
-    MXP     nmos   2      1      2      1        xp      xp      sp
-    MXN     nmos   2      1      2      1        xn      xn      sn
-    MSP     nmos   2      1      2      1        xp      vbn     vss
-    MSN     nmos   2      1      2      1        xn      vbn     vss
+    MXP     nmos   2      1      1      1        xp      xp      sp
+    MXN     nmos   2      1      1      1        xn      xn      sn
+    MSP     nmos   2      1      1      1        xp      vbn     vss
+    MSN     nmos   2      1      1      1        xn      vbn     vss
     MR1     nmos   1.35   2.56   1      1        sp      vtune   sn
     MR2     nmos   1.35   2.56   1      1        sp      vtune   sn
     MOAP    pmos   5.95   2      1      1        pap     vbp     vdd
@@ -98,12 +98,15 @@ set ports {n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs v
 # ---------------------------------------------------------------- rows
 # Bottom to top. A token is INSTANCE/DEVICE with 1 for xg1, 3 for xg3 and
 # c for xcml; d/DEVICE and dc/DEVICE are dummies of a gm_term or cmfb
-# device's unit, tied to the rail of their well. Each matched group of xg1
-# and xg3 reads 1P 3P 1N 3N 3N 1N 3P 1P, so both cells and both sides
-# share one centroid, and has a dummy at each end.
+# device's unit, tied to the rail of their well. Every unit keeps the
+# schematic's finger width. A device of two or four fingers is split in
+# two units and its group reads 1P 3P 1N 3N 3N 1N 3P 1P, so both cells
+# and both sides share one centroid. MPP's three fingers take thirteen
+# places around a centre dummy, each device's three summing to the same
+# centroid. Single-finger devices stand in mirror order 1P 3P 3N 1N: a
+# centroid for each pair would need narrower fingers, which shift the
+# devices' currents.
 set rows {
-    ncmfb  {dc/MSP c/MSP c/MRP c/MSN c/MRN c/MRN c/MSN c/MRP c/MSP dc/MSP
-            dc/MTP c/MTP c/MTN dc/MTP dc/MCR c/MCR dc/MCR}
     nswitch {d/MSNP 1/MIN 3/MIN 1/MSNP 3/MSNP 3/MSNN 1/MSNN 1/MONP 3/MONP 3/MONN 1/MONN
              1/MSTP 3/MSTP 3/MSTN 1/MSTN 1/MOTP 3/MOTP 3/MOTN 1/MOTN d/MSNP}
     ncasc  {d/MCAP 1/MCAP 3/MCAP 3/MCAN 1/MCAN d/MCAP
@@ -111,37 +114,41 @@ set rows {
             1/MTP 3/MTP 3/MTN 1/MTN d/MCBP}
     nmirror {d/M5AP 1/M5AP 3/M5AP 3/M5AN 1/M5AN d/M5AP
              d/M5TP 1/M5TP 3/M5TP 3/M5TN 1/M5TN 1/M5BP 3/M5BP 3/M5BN 1/M5BN d/M5TP}
-    nfold  {d/MXP 1/MXP 3/MXP 1/MXN 3/MXN 3/MXN 1/MXN 3/MXP 1/MXP d/MXP
-            d/MSP 1/MSP 3/MSP 1/MSN 3/MSN 3/MSN 1/MSN 3/MSP 1/MSP d/MSP
+    nfold  {d/MXP 1/MXP 3/MXP 3/MXN 1/MXN d/MXP d/MSP 1/MSP 3/MSP 3/MSN 1/MSN d/MSP
             d/MR1 1/MR1 3/MR1 3/MR2 1/MR2 d/MR1}
     nsink  {d/M3P 1/M3P 3/M3P 1/M3N 3/M3N 3/M3N 1/M3N 3/M3P 1/M3P d/M3P}
     ninput {d/M1P 1/M1P 3/M1P 1/M1N 3/M1N 3/M1N 1/M1N 3/M1P 1/M1P d/M1P
             d/MGP 1/MGP 3/MGP 1/MGN 3/MGN 3/MGN 1/MGN 3/MGP 1/MGP d/MGP}
-    psource {d/MPP 1/MPP 3/MPP 1/MPN 3/MPN 3/MPN 1/MPN 3/MPP 1/MPP d/MPP}
-    pfold  {d/MQP 1/MQP 3/MQP 1/MQN 3/MQN 3/MQN 1/MQN 3/MQP 1/MQP d/MQP
-            d/MFP 1/MFP 3/MFP 1/MFN 3/MFN 3/MFN 1/MFN 3/MFP 1/MFP d/MFP}
+    ncmfb  {dc/MSP c/MSP c/MRP c/MSN c/MRN c/MRN c/MSN c/MRP c/MSP dc/MSP
+            dc/MTP c/MTP c/MTN dc/MTP dc/MCR c/MCR dc/MCR}
+    pfold  {d/MQP 1/MQP 3/MQP 3/MQN 1/MQN d/MQP d/MFP 1/MFP 3/MFP 3/MFN 1/MFN d/MFP
+            dc/MDO c/MDO c/MDS c/MCS dc/MDO dc/MCP c/MCP c/MCN dc/MCP}
+    psource {d/MPP 1/MPP 3/MPP 1/MPN 3/MPN 1/MPN 3/MPN d/MPP 1/MPP 3/MPP 3/MPP 3/MPN 1/MPP 1/MPN d/MPP}
     pout   {d/MOAP 1/MOAP 3/MOAP 3/MOAN 1/MOAN 1/MOBP 3/MOBP 3/MOBN 1/MOBN d/MOAP
             d/MMAP 1/MMAP 3/MMAP 3/MMAN 1/MMAN 1/MMBP 3/MMBP 3/MMBN 1/MMBN d/MMAP}
     pcasc  {d/MKAP 1/MKAP 3/MKAP 3/MKAN 1/MKAN 1/MKBP 3/MKBP 3/MKBN 1/MKBN d/MKAP
-            dc/MDO c/MDO c/MDS c/MCS dc/MDO dc/MCP c/MCP c/MCN 1/MIP 3/MIP dc/MCP}
+            d/MIP 1/MIP 3/MIP d/MIP}
 }
 
 # ---------------------------------------------------------------- spines
 # Vertical Metal4 columns, left to right, for every net that leaves one
-# channel or is a port; ports run down to the bottom edge, where they are
-# labelled. The supplies also have a column at the right edge.
+# channel or is a port. A port's column runs to the nearer of the bottom
+# and top edges, where it is labelled. Each vss entry is a shield column
+# tied to every vss track it crosses; the shields and the quiet bias
+# columns keep the ladder nodes and the common-mode lines apart.
 set spines {
-    vbn vcm vtune test vbs vbp vbpc cmfb1 cmfb3 cmfbl
-    n1p n1n n3p n3n
+    vbn vcm vtune test vbs vbp vbpc
+    vss n1p vss n1n vss n3p vss n3n vss
+    cmfb1 vss cmfb3 vss cmfbl vss
     xg1_dp xg1_dn xg3_dp xg3_dn xg1_gp xg1_gn xg3_gp xg3_gn
     xg1_sp xg1_sn xg3_sp xg3_sn xg1_xp xg1_xn xg3_xp xg3_xn
-    nlp
+    vss nlp vss
     xg1_pap xg1_pan xg3_pap xg3_pan xg1_pbp xg1_pbn xg3_pbp xg3_pbn
     xg1_cap xg1_can xg3_cap xg3_can
-    nln
+    vss nln vss
     xg1_cbp xg1_cbn xg3_cbp xg3_cbn xg1_ctp xg1_ctn xg3_ctp xg3_ctn
     xg1_gnp xg1_gnn xg3_gnp xg3_gnn xg1_gtp xg1_gtn xg3_gtp xg3_gtn
-    xg1_testb xg3_testb xcml_sense xcml_catch
+    xcml_sense xcml_catch xg1_testb xg3_testb
 }
 
 # ---------------------------------------------------------------- geometry
@@ -150,7 +157,7 @@ set row_x0        2.40   ;# first unit
 set track_pitch   0.60
 set track_width   0.30
 set stub_width    0.20
-set spine_pitch   0.60
+set spine_pitch   0.80
 set spine_x0      2.70
 set rail_width    0.60
 set channel_edge  0.45   ;# unit to first track centre
@@ -228,9 +235,14 @@ proc unit_cell {model finger l fingers} {
     set key $model/$finger/$l/$fingers
     if {[info exists unit($key)]} { return $key }
     set name unit[array size unit]
+    # Under 0.42 um the generator's own vias and gate contact crowd the
+    # drain and source Metal1, so short units get no vias and a gate
+    # contact 0.08 um farther out, and their terminals escape on Metal1.
+    set escape [expr {$l < 0.42}]
+    set vias [expr {$escape ? {viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.30} : {}}]
     load scratch
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::sg13_lv_$model $name w $finger l $l nf $fingers botc 0
+    magic::gencell sg13g2::sg13_lv_$model $name w $finger l $l nf $fingers botc 0 {*}$vias
     set def [instance list celldef $name]
     load $def
     select top cell
@@ -245,16 +257,14 @@ proc unit_cell {model finger l fingers} {
     }
     # nwell around a pmos unit reaches 0.31 um past its Activ
     set well [expr {$model eq "pmos" ? 0.31 : 0.0}]
-    set unit($key) [dict create def $def terminals $terminals well $well \
+    set unit($key) [dict create def $def terminals $terminals well $well escape $escape finger $finger \
         width [expr {[lindex $bbox 2] - $x0 - 2 * $well}] height [expr {[lindex $bbox 3] - $y0}]]
     return $key
 }
 
 # ---------------------------------------------------------------- place rows
 load gyrator
-set placed {}          ;# per unit: row token x y key
 set count [dict create]
-set block_top 0.0
 set y $block_margin
 set row_right 0.0
 
@@ -311,7 +321,16 @@ proc terminals_of {token key x y} {
     set t [dict get $unit($key) terminals]
     set x0 [expr {$x - [dict get $unit($key) well]}]
     set result {}
-    if {$fingers == 1} {
+    if {[dict get $unit($key) escape]} {
+        # drain and source leave below the Activ, the gate above its contact
+        set down [expr {[dict get $unit($key) finger] / 2.0 + 0.35}]
+        foreach {name net kind step} [list D $drain sd -$down S $source sd -$down G $gate g 0.5] {
+            lassign [dict get $t $name] tx ty
+            set tx [expr {$x0 + $tx}]
+            set ty [expr {$y + $ty}]
+            lappend result [list $kind $net $tx [expr {$ty + $step}] $ty]
+        }
+    } elseif {$fingers == 1} {
         foreach {name net kind} [list D $drain sd S $source sd G $gate g] {
             lassign [dict get $t $name] tx ty
             lappend result [list $kind $net [expr {$x0 + $tx}] [expr {$y + $ty}]]
@@ -350,7 +369,7 @@ proc ordered_nets {nets} {
 }
 
 load gyrator
-set channels {}     ;# per channel: list of {net y xmin xmax}
+set channels {}     ;# per channel and net: {net xmin xmax track}
 set taps {}
 set wells {}
 foreach {row tokens} $rows {
@@ -406,19 +425,15 @@ foreach {row tokens} $rows {
         box values [um [expr {$x - $well}]] [um $unit_y] [um [expr {$x - $well}]] [um $unit_y]
         getcell $def
         foreach term [terminals_of $token $key $x $unit_y] {
-            lassign $term kind net tx ty
-            if {$kind eq "sd"} {
-                set track [dict get $sd_track $net]
-                vwire m2 $tx $ty $track $stub_width
-                via 2 $tx $track
-                set channel sd
-            } else {
-                set track [dict get $gate_track $net]
-                vwire m2 $tx $ty $track $stub_width
-                via 2 $tx $track
-                set channel g
+            lassign $term kind net tx ty from
+            if {$from ne ""} {
+                vwire m1 $tx $from $ty 0.26
+                via 1 $tx $ty
             }
-            set k $row/$channel/$net
+            set track [dict get [expr {$kind eq "sd" ? $sd_track : $gate_track}] $net]
+            vwire m2 $tx $ty $track $stub_width
+            via 2 $tx $track
+            set k $row/$kind/$net
             if {[dict exists $extent $k]} {
                 lassign [dict get $extent $k] lo hi
                 dict set extent $k [list [expr {min($lo, $tx)}] [expr {max($hi, $tx)}] $track]
@@ -430,13 +445,21 @@ foreach {row tokens} $rows {
     }
     dict for {k v} $extent { lappend channels [concat [lindex [split $k /] 2] $v] }
 }
+# one more tap strip above the top row, whose tallest units lie farther
+# than LU.a's 20 um from the strip below them
+set tap_y [expr {$y + 0.3 + $tap_height / 2.0}]
+lappend taps [list $tap_y $is_pmos]
+if {$is_pmos} { lappend wells [expr {$tap_y + $tap_height / 2.0 + 0.4}] }
+set y [expr {$tap_y + $tap_height / 2.0}]
 set region_top [expr {$y + $block_margin}]
 
 # ---------------------------------------------------------------- spines and tracks
 set spine_x [dict create]
+set shields {}
 set i 0
 foreach net $spines {
-    dict set spine_x $net [expr {$spine_x0 + $i * $spine_pitch}]
+    set x [expr {$spine_x0 + $i * $spine_pitch}]
+    if {$net eq "vss"} { lappend shields $x } else { dict set spine_x $net $x }
     incr i
 }
 
@@ -473,8 +496,10 @@ dict for {net x} $spine_x {
     set tracks [dict get $spans $net]
     set lo [tcl::mathfunc::min {*}$tracks]
     set hi [tcl::mathfunc::max {*}$tracks]
-    if {$net in $ports} { set lo 0.0 }
     set spine_end($net) [list $lo $hi]
+    if {$net in $ports} {
+        set exit($net) [expr {$lo + $hi > $region_top ? "top" : "bottom"}]
+    }
 }
 
 # ---------------------------------------------------------------- taps and wells
@@ -520,7 +545,7 @@ set mim_y1 [expr {$act_y1 + $cap_gap + $dummy_side}]
 set cap_x1 [expr {$mim_x1 + $frame}]
 set cap_y1 [expr {$mim_y1 + $frame}]
 
-proc mim {name w l x y} {
+proc mim {w l x y} {
     # x y is the lower left corner of the MIM
     global mim_cell
     set key $w/$l
@@ -545,7 +570,7 @@ set r 0
 foreach row_nets [lreverse $cap_rows] {
     set c 0
     foreach net $row_nets {
-        mim u$r$c $cap_side $cap_side [expr {$act_x0 + $c * $cap_pitch}] [expr {$act_y0 + $r * $cap_pitch}]
+        mim $cap_side $cap_side [expr {$act_x0 + $c * $cap_pitch}] [expr {$act_y0 + $r * $cap_pitch}]
         incr c
     }
     incr r
@@ -569,7 +594,7 @@ for {set i 0} {$i <= $last_x} {incr i} {
         set l [expr {$edge_y ? $dummy_side : $cap_side}]
         set x [lindex $xs $i]
         set yy [lindex $ys $j]
-        mim dummy $w $l $x $yy
+        mim $w $l $x $yy
         # tab outwards, away from the array
         set cx [expr {$x + $w / 2.0}]
         set cy [expr {$yy + $l / 2.0}]
@@ -619,11 +644,22 @@ foreach row_nets [lreverse $cap_rows] {
 }
 
 # ---------------------------------------------------------------- draw spines and rails
+set rail_top [expr {max($region_top, $cap_y1)}]
+set half [expr {$track_width / 2.0}]
 dict for {net x} $spine_x {
     lassign $spine_end($net) lo hi
+    if {[info exists exit($net)]} {
+        if {$exit($net) eq "top"} { set hi [expr {$rail_top - $half}] } else { set lo $half }
+    }
     vwire m4 $x $lo $hi $track_width
 }
-set rail_top [expr {max($region_top, $cap_y1)}]
+foreach x $shields {
+    vwire m4 $x $half [expr {$region_top - $half}] $track_width
+    foreach channel $channels {
+        lassign $channel net lo hi track
+        if {$net eq "vss"} { via 3 $x $track }
+    }
+}
 foreach net {vss vdd} {
     foreach x $rails($net) {
         rect m4 [expr {$x - $rail_width / 2.0}] 0.0 [expr {$x + $rail_width / 2.0}] $rail_top
@@ -642,12 +678,13 @@ foreach net $ports {
     if {$net in {vdd vss}} {
         label_port $net m4 [lindex $rails($net) 0] 0.5
     } else {
-        label_port $net m4 [dict get $spine_x $net] 0.3
+        set ly [expr {$exit($net) eq "top" ? $rail_top - 0.3 : 0.3}]
+        label_port $net m4 [dict get $spine_x $net] $ly
     }
 }
 
 # ---------------------------------------------------------------- write
-puts "gyrator: [format %.2f $cap_x1] x [format %.2f $rail_top] um"
 select top cell
 gds write gyrator
+puts "gyrator: wrote gyrator.gds, [format %.2f $cap_x1] x [format %.2f $rail_top] um"
 quit -noprompt

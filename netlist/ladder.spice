@@ -4,7 +4,6 @@
 * Node values per side are twice the differential ones for G = 40 uS:
 * C1 = C3 = 7.22 pF, C2 = 1.99 pF (floating, n1 to n3 on each side).
 
-.include gyrator.spice
 
 .subckt ladder vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss
 
@@ -17,8 +16,8 @@ xgy n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs vdd vss 
 * return half: -G into n1, +G into n3
 xgl nlp nln n1n n1p cmfb1 n3p n3n cmfb3 vtune vbp vbpc vbn vbs vdd vss gm_return
 
-* test mode: G/4 of reversed sign from v(n3p) - v(n1p) into n3
-xtest n3p n1p n3p n3n test vtune vbp vbnc vdd vss gm_test
+* test mode: G/4 of reversed sign from (v3 - v1)/2 into n3
+xtest n3p n3n n1p n1n n3p n3n n3p n3n test vtune vbp vbn vbnc vbs vdd vss gm_test
 
 * common mode of n1 and n3
 xcm1 n1p n1n vcm cmfb1 vbn vdd vss cmfb

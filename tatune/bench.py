@@ -47,14 +47,14 @@ class Run:
         lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def deck(self, name, params, netlist=None, tag=None):
+    def deck(self, name, params, netlist=None, tag=None, cells=None):
         """Write bench/NAME.spice with models, cells, netlist and parameters."""
         body = (ROOT / "bench" / f"{name}.spice").read_text().splitlines()
         title, rest = body[0], body[1:]
         top = netlist or ROOT / "netlist" / "tatune.spice"
         head = [title,
                 f".include {self.header}",
-                f".include {self.netlist}",
+                f".include {cells or self.netlist}",
                 f".include {top}",
                 f".include {ROOT / 'bench' / 'replica.spice'}",
                 ".option method=gear reltol=1e-4",
@@ -63,9 +63,9 @@ class Run:
         path.write_text("\n".join(head + rest) + "\n")
         return path
 
-    def simulate(self, name, params, netlist=None, tag=None):
+    def simulate(self, name, params, netlist=None, tag=None, cells=None):
         """Run one deck and return its printed figures."""
-        path = self.deck(name, params, netlist, tag)
+        path = self.deck(name, params, netlist, tag, cells)
         log = path.with_suffix(".log")
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
@@ -162,14 +162,12 @@ def testmode(run):
     data = run.traces("ac.raw", ["v(voutp)", "v(voutn)"])
     edge = measure.edge_3db(data["frequency"], differential(data, "v(voutp)", "v(voutn)"))
 
-    # short run first, since both runs write testmode.raw
+    # growth while the envelope is small, from the pole pair of the linearised test mode
     top = testmode_top(run)
-    run.simulate("testmode", {"vtune": vtune, "step": GROWTH_LEVEL, "record": GROWTH_RECORD}, top, "testmode_growth")
-    (run.folder / "testmode.raw").replace(run.folder / "testmode_growth.raw")
-    data = run.traces("testmode_growth.raw", TESTMODE_NODES)
-    check_test_pin(data["time"], data["v(test)"], run.vdd)
-    growth = measure.growth_rate(data["time"], differential(data, "v(x1.n3p)", "v(x1.n1p)"),
-                                 TESTMODE_STEP + GROWTH_SKIP, GROWTH_CEILING)
+    run.simulate("testmode_ac", {"vtune": vtune}, top)
+    data = run.traces("testmode_ac.raw", ["v(x1.n3p)", "v(x1.n1p)"])
+    growth = measure.resonance_growth(data["frequency"], differential(data, "v(x1.n3p)", "v(x1.n1p)"),
+                                      RESONANCE_LOW, RESONANCE_HIGH)
 
     run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": TESTMODE_RECORD}, top)
     data = run.traces("testmode.raw", TESTMODE_NODES)
@@ -180,7 +178,7 @@ def testmode(run):
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
     periods = measure.period_settling(time, data["v(osc)"], TESTMODE_STEP)
 
-    ratio = Ladder.ideal(keep=kept_share(run)).testmode_ratio(amplitude_aware=False)
+    ratio = Ladder.ideal(keep=kept_share()).testmode_ratio(amplitude_aware=False)
     error = 100 * abs(counted.frequency * ratio - edge) / edge
     print(f"f3db_mhz = {edge / 1e6:.5f}")
     print(f"fosc_khz = {counted.frequency / 1e3:.3f}")
@@ -190,27 +188,22 @@ def testmode(run):
     print(f"period_settle_us = {periods.time * 1e6:.3f}")
     print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
     print(f"amplitude_n3_mvpp = {across.amplitude_pp * 1e3:.2f}")
-    print(f"growth_per_s = {growth.rate:.4g}")
-    print(f"growth_window_us = {(growth.end - growth.start) * 1e6:.3f}")
-    print(f"growth_from_us = {(growth.start - TESTMODE_STEP) * 1e6:.3f}")
-    print(f"growth_first_mv = {growth.first_peak * 1e3:.3f}")
-    print(f"growth_last_mv = {growth.last_peak * 1e3:.3f}")
-    print(f"growth_cycles = {growth.cycles}")
+    print(f"growth_per_s = {growth.growth:.4g}")
+    print(f"resonance_khz = {growth.frequency / 1e3:.3f}")
 
 
 # ---------------------------------------------------------------- test-mode set-up
-# The growth run needs the envelope well below xtest's clip point (14 to 16 mV
-# of input), which the 10 mV step's ring of about 5.8 mV peak already exceeds.
+# Under mismatch the test pin's own edge rings the resonance above half of
+# xtest's clip point, so the initial growth comes from the linearised test
+# mode rather than from a small-step transient.
 
 TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
 TESTMODE_STEP   = 2e-6
 TESTMODE_LEVEL  = 10e-3
-TESTMODE_RECORD = 122e-6
+TESTMODE_RECORD = 60e-6
 TEST_ASSERTED   = 0.5e-6
-GROWTH_LEVEL    = 1e-3
-GROWTH_RECORD   = 22e-6
-GROWTH_SKIP     = 1e-6
-GROWTH_CEILING  = 5e-3
+RESONANCE_LOW   = 0.6e6
+RESONANCE_HIGH  = 1.4e6
 STANDARD_CELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -236,14 +229,22 @@ def check_test_pin(time, level, vdd):
         raise BenchError(f"test pin falls to {after.min():.3f} V in test mode, below 90% of vdd")
 
 
-def kept_share(run):
-    """Share of a termination that stays on its own node in test mode, from gm_term's copies."""
-    match = re.search(r"(?ims)^\.subckt\s+gm_term\b.*?^\.ends\b", run.netlist.read_text())
-    if not match:
-        raise BenchError("gm_term is not in the netlist")
+GM_TERM = ROOT / "build" / "xschem" / "gm_term.spice"
+
+
+def kept_share(path=GM_TERM):
+    """Share of a termination that stays on its own node in test mode, from gm_term's copies.
+
+    The cell list holds the drawn gyrator, extracted flat, so the shares are read
+    from gm_term's schematic netlist, which the layout matches.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no gm_term netlist; run make netlist")
+    text = path.read_text()
     widths = {}
     for name in ("XM5BP", "XM5TP"):
-        found = re.search(r"(?im)^%s\s.*?\bw=([0-9.]+)u\b" % name, match[0])
+        found = re.search(r"(?im)^%s\s.*?\bw=([0-9.]+)u\b" % name, text)
         if not found:
             raise BenchError(f"gm_term has no {name} with a width")
         widths[name] = float(found[1])
@@ -299,11 +300,11 @@ def loop_margin(frequency, voltage_ratio, current_ratio):
     return 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
 
 
-def middlebrook(run, deck, params, netlist, driver, line, current, tag):
+def middlebrook(run, deck, params, netlist, driver, line, current, tag, cells=None):
     """Voltage and current injection runs; returns frequency and both ratios."""
-    run.simulate(deck, {**params, "vac": 1, "iac": 0}, netlist, f"{tag}_v")
+    run.simulate(deck, {**params, "vac": 1, "iac": 0}, netlist, f"{tag}_v", cells)
     (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_v.raw")
-    run.simulate(deck, {**params, "vac": 0, "iac": 1}, netlist, f"{tag}_i")
+    run.simulate(deck, {**params, "vac": 0, "iac": 1}, netlist, f"{tag}_i", cells)
     (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_i.raw")
     voltage = run.traces(f"{tag}_v.raw", [driver, line])
     injected = run.traces(f"{tag}_i.raw", [current])
@@ -313,26 +314,70 @@ def middlebrook(run, deck, params, netlist, driver, line, current, tag):
 
 
 CM_LOOPS = [
-    ("ladder.spice", "ladder", "xcm1", "cmfb1", "x1.xlad"),
-    ("ladder.spice", "ladder", "xcm3", "cmfb3", "x1.xlad"),
-    ("gyrator.spice", "gyrator", "xcml", "cmfbl", "x1.xlad.xgy"),
+    ("ladder", "xcm1", "cmfb1", "x1.xlad"),
+    ("ladder", "xcm3", "cmfb3", "x1.xlad"),
+    ("gyrator", "xcml", "cmfbl", "x1.xlad.xgy"),
 ]
+
+
+def subcircuit(text, name):
+    match = re.search(r"(?ims)^\.subckt\s+%s\b.*?^\.ends\b[^\n]*" % re.escape(name), text)
+    if not match:
+        raise BenchError(f"no subcircuit {name} in the netlists")
+    return match
+
+
+def break_flat(text, subckt, instance, net):
+    """Break NET in an extracted SUBCKT at the devices of INSTANCE, whose nets carry its prefix.
+
+    An extraction is flat, so the amplifier's devices are those on a net named
+    INSTANCE_*, plus its output diode, whose gate and one channel end sit on NET.
+    """
+    match = subcircuit(text, subckt)
+    prefix = f"{instance}_"
+    lines, moved = [], 0
+    for line in match[0].splitlines():
+        words = line.split()
+        terminals = words[1:5] if words and words[0][0] in "xX" and len(words) > 5 else []
+        own = any(word.startswith(prefix) for word in terminals)
+        diode = len(terminals) == 4 and terminals[1] == net and net in (terminals[0], terminals[2])
+        if net in terminals and (own or diode):
+            words[1:5] = [f"{net}_drive" if word == net else word for word in terminals]
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if moved == 0:
+        raise BenchError(f"no device of {instance} drives {net} in {subckt}")
+    body = "\n".join(lines[:-1]) + "\n" + BREAK.format(net=net) + lines[-1]
+    return text[:match.start()] + body + text[match.end():]
 
 
 def cmfb(run):
     vtune = run.tune()
+    cells = run.netlist.read_text()
     margins = []
-    for source, subckt, instance, net, path in CM_LOOPS:
+    for subckt, instance, net, path in CM_LOOPS:
         folder = run.folder / f"break_{net}"
         folder.mkdir(exist_ok=True)
-        for name in ("tatune.spice", "ladder.spice", "gyrator.spice"):
+        broken = cells
+        for name in ("tatune.spice", "ladder.spice"):
             text = (ROOT / "netlist" / name).read_text()
-            if name == source:
+            if subckt == "ladder" and name == "ladder.spice":
                 text = break_loop(text, subckt, instance, net)
             (folder / name).write_text(text)
+
+        # the gyrator comes from the cells, drawn and extracted or as its schematic
+        if subckt == "gyrator":
+            body = subcircuit(cells, subckt)[0]
+            if re.search(r"(?im)^%s\s" % instance, body):
+                broken = break_loop(cells, subckt, instance, net)
+            else:
+                broken = break_flat(cells, subckt, instance, net)
+        (folder / "cells.spice").write_text(broken)
+
         frequency, tv, ti = middlebrook(run, "cmfb", {"vtune": vtune}, folder / "tatune.spice",
                                         f"v({path}.{net}_drive)", f"v({path}.{net})",
-                                        f"i(v.{path}.vinj)", f"cmfb_{net}")
+                                        f"i(v.{path}.vinj)", f"cmfb_{net}", folder / "cells.spice")
         margin = loop_margin(frequency, tv, ti)
         print(f"pm_{net}_deg = {margin:.2f}")
         margins.append(margin)
@@ -420,12 +465,15 @@ FOLLOWERS = {
     "gm_return": ("xm1p", "xm1n"),
     "bias":      ("xmfollower",),
 }
+
+# In the extracted gyrator a follower is any NMOS from a fold node to a source node
+EXTRACTED_FOLLOWER = (re.compile(r"^xg[13]_d[pn]$"), re.compile(r"^xg[13]_s[pn]$"))
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I)
 ENDS = re.compile(r"^\.ends\b", re.I)
 
 
 def instances(text):
-    """Subcircuit name to its list of (instance, subcircuit or model) pairs."""
+    """Subcircuit name to its list of (instance, subcircuit or model, terminals)."""
     table, current = {}, None
     for raw in text.splitlines():
         line = raw.strip()
@@ -437,7 +485,7 @@ def instances(text):
             current = None
         elif current is not None and line[0] in "xX":
             words = [word for word in line.split() if "=" not in word]
-            current.append((words[0].lower(), words[-1].lower()))
+            current.append((words[0].lower(), words[-1].lower(), [word.lower() for word in words[1:-1]]))
     return table
 
 
@@ -448,10 +496,17 @@ def follower_paths(text, top="tuned", prefix="x1"):
         raise BenchError(f"no subcircuit {top} in the netlists")
     found = []
 
+    def extracted_follower(cell, terminals):
+        if cell != "gyrator" or len(terminals) != 4:
+            return False
+        fold, source = EXTRACTED_FOLLOWER
+        ends = (terminals[0], terminals[2])
+        return any(fold.match(a) and source.match(b) for a, b in (ends, ends[::-1]))
+
     def walk(cell, path):
-        for name, child in table.get(cell, []):
-            if name in FOLLOWERS.get(cell, ()) and child.startswith("sg13_lv_nmos"):
-                found.append((f"{path}.{name}", cell))
+        for name, child, terminals in table.get(cell, []):
+            if child == "sg13_lv_nmos" and (name in FOLLOWERS.get(cell, ()) or extracted_follower(cell, terminals)):
+                found.append((f"{path}.{name}", "gm_term" if cell == "gyrator" else cell))
             elif child in table:
                 walk(child, f"{path}.{name}")
 
@@ -466,10 +521,8 @@ def follower_paths(text, top="tuned", prefix="x1"):
 def headroom(run):
     vtune = run.tune()
     text = run.netlist.read_text()
-    for name in ("tatune.spice", "ladder.spice", "gyrator.spice"):
-        path = ROOT / "netlist" / name
-        if path.is_file():
-            text += "\n" + path.read_text()
+    for name in ("tatune.spice", "ladder.spice"):
+        text += "\n" + (ROOT / "netlist" / name).read_text()
     text += "\n" + (ROOT / "bench" / "replica.spice").read_text()
     paths = follower_paths(text)
 

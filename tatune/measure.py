@@ -21,8 +21,8 @@ START_FRACTION   = 0.9
 MAXIMUM_GRID     = 2_000_000
 SETTLED_SHARE    = 0.2
 PERIOD_TOLERANCE = 0.005
-GROWTH_CYCLES    = 4
-CYCLE_SPREAD     = 0.2
+RESONANCE_BAND   = 0.1
+FIT_RESIDUAL     = 0.05
 
 
 class MeasureError(RuntimeError):
@@ -33,15 +33,6 @@ class Oscillation(NamedTuple):
     frequency: float
     amplitude_pp: float
     start_time: float
-
-
-class Growth(NamedTuple):
-    rate: float
-    start: float
-    end: float
-    first_peak: float
-    last_peak: float
-    cycles: int
 
 
 class PeriodSettling(NamedTuple):
@@ -336,45 +327,6 @@ def oscillation(t, v, t_step):
     return Oscillation(float(frequency), amplitude, float(start))
 
 
-def growth_rate(t, v, t_from, ceiling, minimum_cycles=GROWTH_CYCLES):
-    """Exponential rate of the envelope in 1/s, fitted over the cycles after t_from whose peak stays below ceiling."""
-    if not (np.isfinite(ceiling) and ceiling > 0):
-        raise MeasureError(f"envelope ceiling {ceiling} is not positive")
-    t, grid, y, step = _after(t, v, t_from, "window start")
-
-    crude = _rising_crossings(grid, y - y.mean())
-    if crude.size < minimum_cycles + 1:
-        raise MeasureError(
-            f"{max(crude.size - 1, 0)} cycles after {t_from:.4g} s, {minimum_cycles} needed: no oscillation to fit")
-    period = float(np.median(np.diff(crude)))
-    x = _detrended(grid, y, period, step)
-
-    # the running mean is lopsided within half a period of the grid's start
-    crossings, stamps, swings = _cycles(grid, x)
-    clean = crossings[:-1] >= grid[0] + period / 2
-    lengths = np.diff(crossings)[clean]
-    stamps, peaks = stamps[clean], swings[clean] / 2
-    if np.any(~np.isfinite(peaks)):
-        raise MeasureError(f"a cycle after {t_from:.4g} s holds fewer than 2 samples: the record is too coarse")
-
-    high = np.flatnonzero(peaks >= ceiling)
-    count = high[0] if high.size else peaks.size
-    if count < minimum_cycles:
-        raise MeasureError(
-            f"{count} cycles after {t_from:.4g} s lie below a peak of {ceiling:.3g} before the envelope "
-            f"reaches it, {minimum_cycles} needed to fit a growth rate")
-    lengths, stamps, peaks = lengths[:count], stamps[:count], peaks[:count]
-    median = np.median(lengths)
-    if np.any(np.abs(lengths / median - 1) > CYCLE_SPREAD):
-        raise MeasureError(
-            f"cycle lengths in the window run from {lengths.min():.4g} to {lengths.max():.4g} s: not one oscillation")
-    if np.any(peaks <= 0):
-        raise MeasureError("a cycle in the window has no swing")
-
-    rate = np.polyfit(stamps, np.log(peaks), 1)[0]
-    return Growth(float(rate), float(stamps[0]), float(stamps[-1]), float(peaks[0]), float(peaks[-1]), int(count))
-
-
 def period_settling(t, v, t_step, tolerance=PERIOD_TOLERANCE):
     """Time from t_step after which every period of a logic signal lies within tolerance of its settled period."""
     t, v = _time_record(t, v)
@@ -401,3 +353,54 @@ def period_settling(t, v, t_step, tolerance=PERIOD_TOLERANCE):
     outside = np.flatnonzero(off)
     settle = edges[outside[-1] + 1] if outside.size else edges[0]
     return PeriodSettling(float(settle - t_step), settled)
+
+
+# ------------------------------------------------------------------
+# Resonance of a linearised oscillator
+# ------------------------------------------------------------------
+
+class Resonance(NamedTuple):
+    growth: float
+    frequency: float
+
+
+def resonance_growth(freq, h, f_lo, f_hi, band=RESONANCE_BAND):
+    """Real part (1/s) and frequency of the complex pole pair behind the largest peak of h in f_lo to f_hi.
+
+    A second-order section (b1 s + b0) / (s^2 + a1 s + a0) is fitted to h within
+    BAND of the peak by Levy's linear least squares. A positive real part is a
+    pole pair in the right half-plane, whose envelope grows at that rate.
+    """
+    f = _sweep(freq, "frequency", minimum=8)
+    h = _samples(h, f, "response").astype(complex)
+    if not 0 < f_lo < f_hi:
+        raise MeasureError(f"search band {f_lo:.4g} to {f_hi:.4g} Hz is not a band")
+    inside = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"only {np.count_nonzero(inside)} sweep points inside {f_lo:.4g} to {f_hi:.4g} Hz")
+    peak = f[inside][np.argmax(np.abs(h[inside]))]
+    if peak in (f[inside][0], f[inside][-1]):
+        raise MeasureError(f"response has no peak inside {f_lo:.4g} to {f_hi:.4g} Hz")
+
+    near = (f >= peak * (1 - band)) & (f <= peak * (1 + band))
+    if np.count_nonzero(near) < 8:
+        raise MeasureError(f"only {np.count_nonzero(near)} sweep points within {band:.0%} of the peak at {peak:.4g} Hz")
+
+    # frequencies in units of the peak keep the fit well conditioned
+    scale = 2 * np.pi * peak
+    s = 1j * 2 * np.pi * f[near] / scale
+    x = h[near]
+    columns = np.column_stack((-x * s, -x, s, np.ones_like(s)))
+    matrix = np.vstack((columns.real, columns.imag))
+    right = np.concatenate(((x * s * s).real, (x * s * s).imag))
+    (a1, a0, b1, b0), *_ = np.linalg.lstsq(matrix, right, rcond=None)
+
+    fitted = (b1 * s + b0) / (s * s + a1 * s + a0)
+    residual = np.linalg.norm(fitted - x) / np.linalg.norm(x)
+    if not residual < FIT_RESIDUAL:
+        raise MeasureError(f"second-order fit leaves {residual:.1%} of the response near {peak:.4g} Hz: no single resonance")
+    poles = np.roots([1.0, a1, a0])
+    if np.all(np.abs(poles.imag) < 1e-9):
+        raise MeasureError(f"the fit near {peak:.4g} Hz has two real poles: no resonance")
+    pole = poles[np.argmax(poles.imag)] * scale
+    return Resonance(float(pole.real), float(pole.imag / (2 * np.pi)))

@@ -107,16 +107,16 @@ XM5TP ctp xp vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1
 
 
 def test_kept_share_from_the_drawn_copies(tmp_path):
-    from types import SimpleNamespace
-
     from tatune.bench import kept_share
 
-    path = tmp_path / "cells.spice"
+    path = tmp_path / "gm_term.spice"
     path.write_text(TERMINATION)
-    assert kept_share(SimpleNamespace(netlist=path)) == pytest.approx(0.525)
+    assert kept_share(path) == pytest.approx(0.525)
     path.write_text(TERMINATION.replace("XM5TP", "XM5QP"))
     with pytest.raises(BenchError):
-        kept_share(SimpleNamespace(netlist=path))
+        kept_share(path)
+    with pytest.raises(BenchError):
+        kept_share(tmp_path / "missing.spice")
 
 
 # ---------------------------------------------------------------- test pin
@@ -202,6 +202,45 @@ def test_a_cell_without_its_follower_fails():
         follower_paths(text)
 
 
+def test_followers_of_an_extracted_gyrator_are_found_by_their_nets():
+    flat = HIERARCHY.replace("""xg1 a b vdd vss gm_term
+xg3 b a vdd vss gm_term""", """X0 xg1_dp a xg1_sp vss sg13_lv_nmos w=5u l=1u
+X1 xg3_sn b xg3_dn vss sg13_lv_nmos w=5u l=1u
+X2 xg1_sp xg1_xp vss vss sg13_lv_nmos w=1u l=2u""")
+    found = dict(follower_paths(flat))
+    assert found["x1.xlad.xgy.x0"] == "gm_term"
+    assert found["x1.xlad.xgy.x1"] == "gm_term"
+    assert "x1.xlad.xgy.x2" not in found
+
+
 def test_a_missing_top_fails():
     with pytest.raises(BenchError, match="tuned"):
         follower_paths(HIERARCHY.replace("tuned", "other"))
+
+
+# ---------------------------------------------------------------- flat loop break
+
+FLAT = """.subckt gyrator nlp nln vcm vdd vss
+X1 xcml_tail_p vcm cmfbl vss sg13_lv_nmos w=4u l=0.5u
+X2 vdd cmfbl cmfbl vdd sg13_lv_pmos w=4u l=2u
+X3 xg1_pap cmfbl vdd vdd sg13_lv_pmos w=2u l=2u
+X4 cmfbl vss cap_cmim w=6u l=6u
+.ends gyrator
+"""
+
+
+def test_flat_break_moves_the_amplifier_and_keeps_the_loads():
+    from tatune.bench import break_flat
+
+    broken = break_flat(FLAT, "gyrator", "xcml", "cmfbl").splitlines()
+    assert "X1 xcml_tail_p vcm cmfbl_drive vss sg13_lv_nmos w=4u l=0.5u" in broken
+    assert "X2 vdd cmfbl_drive cmfbl_drive vdd sg13_lv_pmos w=4u l=2u" in broken
+    assert "X3 xg1_pap cmfbl vdd vdd sg13_lv_pmos w=2u l=2u" in broken
+    assert broken.index("vinj cmfbl_drive cmfbl dc 0 ac {vac}") < broken.index(".ends gyrator")
+
+
+def test_flat_break_without_the_amplifier_fails():
+    from tatune.bench import break_flat
+
+    with pytest.raises(BenchError):
+        break_flat(FLAT, "gyrator", "xcm1", "cmfb1")

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from tatune.measure import (MeasureError, growth_rate, harmonics, hd3_dbc, oscillation, period_settling,
+from tatune.measure import (MeasureError, harmonics, hd3_dbc, oscillation, period_settling,
                             tone_amplitude, tone_gain_db)
 
 
@@ -191,70 +191,6 @@ def test_oscillation_rejects_garbage():
     v[300] = np.nan
     with pytest.raises(MeasureError):
         oscillation(t, v, STEP_S)
-
-
-# ------------------------------------------------------------------
-# Growth rate
-# ------------------------------------------------------------------
-
-RING_V    = 0.6e-3
-CEILING_V = 5e-3
-RATE      = 1.2e5
-SKIP_S    = 1e-6
-
-
-def ringing(t, rate=RATE, peak=RING_V, f=OSCILLATOR):
-    """Offset, the step's own settling, and a ring growing at rate from the step on."""
-    after = np.clip(t - STEP_S, 0, None)
-    settling = 2e-3 * np.exp(-after / 0.15e-6)
-    wave = peak * np.exp(rate * after) * np.sin(2 * math.pi * f * after)
-    return -2e-3 + np.where(t > STEP_S, wave - settling, 0.0)
-
-
-@pytest.mark.parametrize("rate", [RATE, RATE / 2, -RATE / 2])
-def test_growth_rate_known(rate):
-    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
-    result = growth_rate(t, ringing(t, rate), STEP_S + SKIP_S, CEILING_V)
-    assert result.rate == pytest.approx(rate, rel=0.02)
-    assert result.first_peak == pytest.approx(RING_V * math.exp(rate * (result.start - STEP_S)), rel=0.03)
-    assert result.last_peak == pytest.approx(RING_V * math.exp(rate * (result.end - STEP_S)), rel=0.03)
-    assert result.start - STEP_S >= SKIP_S
-
-
-def test_growth_window_stops_below_the_ceiling():
-    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
-    result = growth_rate(t, ringing(t), STEP_S + SKIP_S, CEILING_V)
-    reaches = STEP_S + math.log(CEILING_V / RING_V) / RATE
-    assert result.last_peak < CEILING_V
-    assert reaches - 1.5 / OSCILLATOR < result.end < reaches
-    assert result.cycles == pytest.approx((result.end - result.start) * OSCILLATOR + 1, abs=0.5)
-
-
-def test_growth_needs_four_cycles_below_the_ceiling():
-    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
-    with pytest.raises(MeasureError, match="needed to fit"):
-        growth_rate(t, ringing(t, peak=3e-3), STEP_S + SKIP_S, CEILING_V)
-    with pytest.raises(MeasureError, match="needed"):
-        growth_rate(t, ringing(t), t[-1] - 3 / OSCILLATOR, CEILING_V)
-
-
-def test_growth_rejects_garbage():
-    t = uneven_time(STEP_S + 20e-6, 2e-9, 10e-9)
-    v = ringing(t)
-    with pytest.raises(MeasureError):
-        growth_rate(t, v, t[-1] + 1e-6, CEILING_V)
-    with pytest.raises(MeasureError):
-        growth_rate(t, v, STEP_S + SKIP_S, 0.0)
-    with pytest.raises(MeasureError, match="no oscillation"):
-        growth_rate(t, np.full_like(t, -2e-3), STEP_S + SKIP_S, CEILING_V)
-    noise = 1e-3 * np.random.default_rng(5).standard_normal(t.size)
-    with pytest.raises(MeasureError):
-        growth_rate(t, noise, STEP_S + SKIP_S, CEILING_V)
-    v[400] = np.nan
-    with pytest.raises(MeasureError):
-        growth_rate(t, v, STEP_S + SKIP_S, CEILING_V)
-    with pytest.raises(MeasureError):
-        growth_rate(t[::-1], ringing(t), STEP_S + SKIP_S, CEILING_V)
 
 
 # ------------------------------------------------------------------

@@ -5,167 +5,341 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------} -400 -640 0 0 0.3 0.3 {}
-T {gm_test.sch  Test-mode negative transconductor with current limit} -400 -620 0 0 0.3 0.3 {}
+T {gm_test.sch  Split test-mode transconductor, clipped and linear halves} -400 -620 0 0 0.3 0.3 {}
 T {---------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
 C {iopin.sym} -380 -540 0 0 {name=p1 lab=inp}
 C {iopin.sym} -380 -510 0 0 {name=p2 lab=inn}
-C {iopin.sym} -380 -480 0 0 {name=p3 lab=op}
-C {iopin.sym} -380 -450 0 0 {name=p4 lab=on}
-C {iopin.sym} -380 -420 0 0 {name=p5 lab=test}
-C {iopin.sym} -380 -390 0 0 {name=p6 lab=vtune}
-C {iopin.sym} -380 -360 0 0 {name=p7 lab=vbp}
-C {iopin.sym} -380 -330 0 0 {name=p8 lab=vbnc}
-C {iopin.sym} -380 -300 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -380 -270 0 0 {name=p10 lab=vss}
+C {iopin.sym} -380 -480 0 0 {name=p3 lab=refp}
+C {iopin.sym} -380 -450 0 0 {name=p4 lab=refn}
+C {iopin.sym} -380 -420 0 0 {name=p5 lab=opa}
+C {iopin.sym} -380 -390 0 0 {name=p6 lab=ona}
+C {iopin.sym} -380 -360 0 0 {name=p7 lab=opb}
+C {iopin.sym} -380 -330 0 0 {name=p8 lab=onb}
+C {iopin.sym} -380 -300 0 0 {name=p9 lab=test}
+C {iopin.sym} -380 -270 0 0 {name=p10 lab=vtune}
+C {iopin.sym} -380 -240 0 0 {name=p11 lab=vbp}
+C {iopin.sym} -380 -210 0 0 {name=p12 lab=vbn}
+C {iopin.sym} -380 -180 0 0 {name=p13 lab=vbnc}
+C {iopin.sym} -380 -150 0 0 {name=p14 lab=vbs}
+C {iopin.sym} -380 -120 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -380 -90 0 0 {name=p16 lab=vss}
 T {Enable} 0 -580 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=test}
-C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=testb}
-C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l5 lab=testb}
-C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=test}
-C {lab_pin.sym} 20 -370 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -400 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -530 0 1 {name=l9 lab=vbp}
-C {lab_pin.sym} 230 -500 0 0 {name=l10 lab=testb}
-C {lab_pin.sym} 270 -470 0 1 {name=l11 lab=gp}
-C {lab_pin.sym} 270 -500 0 1 {name=l12 lab=vdd}
-T {pass vbp in test mode} 310 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -400 0 0 {name=MGU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -430 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 230 -400 0 0 {name=l14 lab=test}
-C {lab_pin.sym} 270 -370 0 1 {name=l15 lab=gp}
-C {lab_pin.sym} 270 -400 0 1 {name=l16 lab=vdd}
-T {source off in normal mode} 310 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -530 0 1 {name=l17 lab=gc}
-C {lab_pin.sym} 580 -500 0 0 {name=l18 lab=test}
-C {lab_pin.sym} 620 -470 0 1 {name=l19 lab=vbnc}
-C {lab_pin.sym} 620 -500 0 1 {name=l20 lab=vss}
-T {cascode gate in test mode} 660 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MGO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -430 0 1 {name=l21 lab=gc}
-C {lab_pin.sym} 580 -400 0 0 {name=l22 lab=testb}
-C {lab_pin.sym} 620 -370 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 620 -400 0 1 {name=l24 lab=vss}
-T {outputs open in normal mode} 660 -410 0 0 0.2 0.2 {}
-T {Input stack at I1/10} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -220 0 0 {name=MPP l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -250 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -20 -220 0 0 {name=l26 lab=gp}
-C {lab_pin.sym} 20 -190 0 1 {name=l27 lab=xp}
-C {lab_pin.sym} 20 -220 0 1 {name=l28 lab=vdd}
-T {about 1.4 uA, sets the current limit} 60 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1P l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -150 0 1 {name=l29 lab=xp}
-C {lab_pin.sym} -20 -120 0 0 {name=l30 lab=inp}
-C {lab_pin.sym} 20 -90 0 1 {name=l31 lab=sp}
-C {lab_pin.sym} 20 -120 0 1 {name=l32 lab=vss}
-T {follower} 60 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -20 0 0 {name=M3P1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -50 0 1 {name=l33 lab=sp}
-C {lab_pin.sym} -20 -20 0 0 {name=l34 lab=xp}
-C {lab_pin.sym} 20 10 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 20 -20 0 1 {name=l36 lab=vss}
-T {four long units, VGS keeps the follower saturated at 1.6 uA} 60 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 -20 0 0 {name=M3P2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 -50 0 1 {name=l37 lab=sp}
-C {lab_pin.sym} 100 -20 0 0 {name=l38 lab=xp}
-C {lab_pin.sym} 140 10 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 140 -20 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -20 0 0 {name=M3P3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -50 0 1 {name=l41 lab=sp}
-C {lab_pin.sym} 220 -20 0 0 {name=l42 lab=xp}
-C {lab_pin.sym} 260 10 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 260 -20 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -20 0 0 {name=M3P4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -50 0 1 {name=l45 lab=sp}
-C {lab_pin.sym} 340 -20 0 0 {name=l46 lab=xp}
-C {lab_pin.sym} 380 10 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 380 -20 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -220 0 0 {name=MPN l=2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -250 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 480 -220 0 0 {name=l50 lab=gp}
-C {lab_pin.sym} 520 -190 0 1 {name=l51 lab=xn}
-C {lab_pin.sym} 520 -220 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -120 0 0 {name=M1N l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -150 0 1 {name=l53 lab=xn}
-C {lab_pin.sym} 480 -120 0 0 {name=l54 lab=inn}
-C {lab_pin.sym} 520 -90 0 1 {name=l55 lab=sn}
-C {lab_pin.sym} 520 -120 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -20 0 0 {name=M3N1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -50 0 1 {name=l57 lab=sn}
-C {lab_pin.sym} 480 -20 0 0 {name=l58 lab=xn}
-C {lab_pin.sym} 520 10 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 520 -20 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -20 0 0 {name=M3N2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 -50 0 1 {name=l61 lab=sn}
-C {lab_pin.sym} 600 -20 0 0 {name=l62 lab=xn}
-C {lab_pin.sym} 640 10 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 640 -20 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 -20 0 0 {name=M3N3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 760 -50 0 1 {name=l65 lab=sn}
-C {lab_pin.sym} 720 -20 0 0 {name=l66 lab=xn}
-C {lab_pin.sym} 760 10 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 760 -20 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -20 0 0 {name=M3N4 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 -50 0 1 {name=l69 lab=sn}
-C {lab_pin.sym} 840 -20 0 0 {name=l70 lab=xn}
-C {lab_pin.sym} 880 10 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 880 -20 0 1 {name=l72 lab=vss}
-T {Tuning} 0 80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=MR1 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l73 lab=sp}
-C {lab_pin.sym} -20 160 0 0 {name=l74 lab=vtune}
-C {lab_pin.sym} 20 190 0 1 {name=l75 lab=sn}
-C {lab_pin.sym} 20 160 0 1 {name=l76 lab=vss}
-T {two main triode units: R/2, tracks G} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=MR2 l=2.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 130 0 1 {name=l77 lab=sp}
-C {lab_pin.sym} 280 160 0 0 {name=l78 lab=vtune}
-C {lab_pin.sym} 320 190 0 1 {name=l79 lab=sn}
-C {lab_pin.sym} 320 160 0 1 {name=l80 lab=vss}
-T {Outputs, 1:8 mirror gives G/4 and a limit of I1/80} 1100 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -220 0 0 {name=MCP l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -250 0 1 {name=l81 lab=op}
-C {lab_pin.sym} 1080 -220 0 0 {name=l82 lab=gc}
-C {lab_pin.sym} 1120 -190 0 1 {name=l83 lab=cp}
-C {lab_pin.sym} 1120 -220 0 1 {name=l84 lab=vss}
-T {cascode, switched by test} 1160 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -120 0 0 {name=M5P l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -150 0 1 {name=l85 lab=cp}
-C {lab_pin.sym} 1080 -120 0 0 {name=l86 lab=xp}
-C {lab_pin.sym} 1120 -90 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1120 -120 0 1 {name=l88 lab=vss}
-T {one eighth of the M3 units} 1160 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -220 0 0 {name=MCN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -250 0 1 {name=l89 lab=on}
-C {lab_pin.sym} 1380 -220 0 0 {name=l90 lab=gc}
-C {lab_pin.sym} 1420 -190 0 1 {name=l91 lab=cn}
-C {lab_pin.sym} 1420 -220 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -120 0 0 {name=M5N l=8u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -150 0 1 {name=l93 lab=cn}
-C {lab_pin.sym} 1380 -120 0 0 {name=l94 lab=xn}
-C {lab_pin.sym} 1420 -90 0 1 {name=l95 lab=vss}
-C {lab_pin.sym} 1420 -120 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 300 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 270 0 1 {name=l97 lab=xp}
-C {lab_pin.sym} 0 330 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 300 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 100 270 0 1 {name=l99 lab=xn}
-C {lab_pin.sym} 100 330 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 1 {name=l101 lab=sp}
-C {lab_pin.sym} 200 330 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 300 270 0 1 {name=l103 lab=sn}
-C {lab_pin.sym} 300 330 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 300 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 400 270 0 1 {name=l105 lab=op}
-C {lab_pin.sym} 400 330 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 300 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 500 270 0 1 {name=l107 lab=on}
-C {lab_pin.sym} 500 330 0 1 {name=l108 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MIP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -480 0 0 {name=l2 lab=test}
+C {lab_pin.sym} 20 -450 0 1 {name=l3 lab=testb}
+C {lab_pin.sym} 20 -480 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -480 0 0 {name=MIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -510 0 1 {name=l5 lab=testb}
+C {lab_pin.sym} 280 -480 0 0 {name=l6 lab=test}
+C {lab_pin.sym} 320 -450 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 320 -480 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=MGP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -410 0 1 {name=l9 lab=vbp}
+C {lab_pin.sym} -20 -380 0 0 {name=l10 lab=testb}
+C {lab_pin.sym} 20 -350 0 1 {name=l11 lab=gp}
+C {lab_pin.sym} 20 -380 0 1 {name=l12 lab=vdd}
+T {pass vbp in test mode} 60 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -380 0 0 {name=MGU l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -410 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 280 -380 0 0 {name=l14 lab=test}
+C {lab_pin.sym} 320 -350 0 1 {name=l15 lab=gp}
+C {lab_pin.sym} 320 -380 0 1 {name=l16 lab=vdd}
+T {sources off in normal mode} 360 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MGC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=l17 lab=gc}
+C {lab_pin.sym} -20 -280 0 0 {name=l18 lab=test}
+C {lab_pin.sym} 20 -250 0 1 {name=l19 lab=vbnc}
+C {lab_pin.sym} 20 -280 0 1 {name=l20 lab=vss}
+T {cascode gate in test mode} 60 -290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=MGO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -310 0 1 {name=l21 lab=gc}
+C {lab_pin.sym} 280 -280 0 0 {name=l22 lab=testb}
+C {lab_pin.sym} 320 -250 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 320 -280 0 1 {name=l24 lab=vss}
+T {outputs open in normal mode} 360 -290 0 0 0.2 0.2 {}
+T {Clipped half, reversed polarity, 3G/4} 1200 -580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MPAP l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -510 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 1180 -480 0 0 {name=l26 lab=gp}
+C {lab_pin.sym} 1220 -450 0 1 {name=l27 lab=dap}
+C {lab_pin.sym} 1220 -480 0 1 {name=l28 lab=vdd}
+T {follower, extra and fold currents} 1260 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -480 0 0 {name=M1AP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -510 0 1 {name=l29 lab=dap}
+C {lab_pin.sym} 1580 -480 0 0 {name=l30 lab=inp}
+C {lab_pin.sym} 1620 -450 0 1 {name=l31 lab=sap}
+C {lab_pin.sym} 1620 -480 0 1 {name=l32 lab=vss}
+T {gates on inp and refn, so S sits at their mean and the input common modes cancel} 1660 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -480 0 0 {name=M2AP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -510 0 1 {name=l33 lab=dap}
+C {lab_pin.sym} 1980 -480 0 0 {name=l34 lab=refn}
+C {lab_pin.sym} 2020 -450 0 1 {name=l35 lab=sap}
+C {lab_pin.sym} 2020 -480 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -480 0 0 {name=MFAP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -510 0 1 {name=l37 lab=dap}
+C {lab_pin.sym} 2380 -480 0 0 {name=l38 lab=vbs}
+C {lab_pin.sym} 2420 -450 0 1 {name=l39 lab=xap}
+C {lab_pin.sym} 2420 -480 0 1 {name=l40 lab=vdd}
+T {folds the follower drain up by its VGS} 2460 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -480 0 0 {name=MSAP l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -510 0 1 {name=l41 lab=xap}
+C {lab_pin.sym} 2780 -480 0 0 {name=l42 lab=vbn}
+C {lab_pin.sym} 2820 -450 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 2820 -480 0 1 {name=l44 lab=vss}
+T {long sink, so X keeps its gain down to the clip} 2860 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -480 0 0 {name=MKAP l=1u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -510 0 1 {name=l45 lab=sap}
+C {lab_pin.sym} 3180 -480 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 3220 -450 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 3220 -480 0 1 {name=l48 lab=vss}
+T {extra follower current, which M3 does not carry. MPAP less this sets the clip point} 3260 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -480 0 0 {name=M3AP l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -510 0 1 {name=l49 lab=sap}
+C {lab_pin.sym} 3580 -480 0 0 {name=l50 lab=xap}
+C {lab_pin.sym} 3620 -450 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 3620 -480 0 1 {name=l52 lab=vss}
+T {mirror master, short fingers so X stays fast} 3660 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -480 0 0 {name=M5AP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -510 0 1 {name=l53 lab=cap}
+C {lab_pin.sym} 3980 -480 0 0 {name=l54 lab=xap}
+C {lab_pin.sym} 4020 -450 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 4020 -480 0 1 {name=l56 lab=vss}
+T {one finger of M3, a quarter} 4060 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -480 0 0 {name=MCAP l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -510 0 1 {name=l57 lab=opa}
+C {lab_pin.sym} 4380 -480 0 0 {name=l58 lab=gc}
+C {lab_pin.sym} 4420 -450 0 1 {name=l59 lab=cap}
+C {lab_pin.sym} 4420 -480 0 1 {name=l60 lab=vss}
+T {p copy to opa, so the current grows with inp} 4460 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -480 0 0 {name=MOAP l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -510 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 4780 -480 0 0 {name=l62 lab=gp}
+C {lab_pin.sym} 4820 -450 0 1 {name=l63 lab=opa}
+C {lab_pin.sym} 4820 -480 0 1 {name=l64 lab=vdd}
+T {balances the copy, so n3 keeps its common mode} 4860 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -180 0 0 {name=MPAN l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -210 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1180 -180 0 0 {name=l66 lab=gp}
+C {lab_pin.sym} 1220 -150 0 1 {name=l67 lab=dan}
+C {lab_pin.sym} 1220 -180 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -180 0 0 {name=M1AN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -210 0 1 {name=l69 lab=dan}
+C {lab_pin.sym} 1580 -180 0 0 {name=l70 lab=refp}
+C {lab_pin.sym} 1620 -150 0 1 {name=l71 lab=san}
+C {lab_pin.sym} 1620 -180 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -180 0 0 {name=M2AN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -210 0 1 {name=l73 lab=dan}
+C {lab_pin.sym} 1980 -180 0 0 {name=l74 lab=inn}
+C {lab_pin.sym} 2020 -150 0 1 {name=l75 lab=san}
+C {lab_pin.sym} 2020 -180 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -180 0 0 {name=MFAN l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -210 0 1 {name=l77 lab=dan}
+C {lab_pin.sym} 2380 -180 0 0 {name=l78 lab=vbs}
+C {lab_pin.sym} 2420 -150 0 1 {name=l79 lab=xan}
+C {lab_pin.sym} 2420 -180 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -180 0 0 {name=MSAN l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -210 0 1 {name=l81 lab=xan}
+C {lab_pin.sym} 2780 -180 0 0 {name=l82 lab=vbn}
+C {lab_pin.sym} 2820 -150 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2820 -180 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -180 0 0 {name=MKAN l=1u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -210 0 1 {name=l85 lab=san}
+C {lab_pin.sym} 3180 -180 0 0 {name=l86 lab=vbn}
+C {lab_pin.sym} 3220 -150 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 3220 -180 0 1 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -180 0 0 {name=M3AN l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -210 0 1 {name=l89 lab=san}
+C {lab_pin.sym} 3580 -180 0 0 {name=l90 lab=xan}
+C {lab_pin.sym} 3620 -150 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 3620 -180 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 -180 0 0 {name=M5AN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -210 0 1 {name=l93 lab=can}
+C {lab_pin.sym} 3980 -180 0 0 {name=l94 lab=xan}
+C {lab_pin.sym} 4020 -150 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 4020 -180 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 -180 0 0 {name=MCAN l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 -210 0 1 {name=l97 lab=ona}
+C {lab_pin.sym} 4380 -180 0 0 {name=l98 lab=gc}
+C {lab_pin.sym} 4420 -150 0 1 {name=l99 lab=can}
+C {lab_pin.sym} 4420 -180 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -180 0 0 {name=MOAN l=3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 -210 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 4780 -180 0 0 {name=l102 lab=gp}
+C {lab_pin.sym} 4820 -150 0 1 {name=l103 lab=ona}
+C {lab_pin.sym} 4820 -180 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MRA1 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 90 0 1 {name=l105 lab=sap}
+C {lab_pin.sym} 1180 120 0 0 {name=l106 lab=vtune}
+C {lab_pin.sym} 1220 150 0 1 {name=l107 lab=san}
+C {lab_pin.sym} 1220 120 0 1 {name=l108 lab=vss}
+T {three units of gm_cell's triode give 3G, a quarter to each output} 1260 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MRA2 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 90 0 1 {name=l109 lab=sap}
+C {lab_pin.sym} 1580 120 0 0 {name=l110 lab=vtune}
+C {lab_pin.sym} 1620 150 0 1 {name=l111 lab=san}
+C {lab_pin.sym} 1620 120 0 1 {name=l112 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=MRA3 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 90 0 1 {name=l113 lab=sap}
+C {lab_pin.sym} 1980 120 0 0 {name=l114 lab=vtune}
+C {lab_pin.sym} 2020 150 0 1 {name=l115 lab=san}
+C {lab_pin.sym} 2020 120 0 1 {name=l116 lab=vss}
+T {Linear half, normal polarity, G/2} 1200 620 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 720 0 0 {name=MPBP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l117 lab=vdd}
+C {lab_pin.sym} 1180 720 0 0 {name=l118 lab=gp}
+C {lab_pin.sym} 1220 750 0 1 {name=l119 lab=dbp}
+C {lab_pin.sym} 1220 720 0 1 {name=l120 lab=vdd}
+T {follower and fold currents} 1260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=M1BP l=1u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 690 0 1 {name=l121 lab=dbp}
+C {lab_pin.sym} 1580 720 0 0 {name=l122 lab=inp}
+C {lab_pin.sym} 1620 750 0 1 {name=l123 lab=sbp}
+C {lab_pin.sym} 1620 720 0 1 {name=l124 lab=vss}
+T {gates as in the clipped half} 1660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 720 0 0 {name=M2BP l=1u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 690 0 1 {name=l125 lab=dbp}
+C {lab_pin.sym} 1980 720 0 0 {name=l126 lab=refn}
+C {lab_pin.sym} 2020 750 0 1 {name=l127 lab=sbp}
+C {lab_pin.sym} 2020 720 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=MFBP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 690 0 1 {name=l129 lab=dbp}
+C {lab_pin.sym} 2380 720 0 0 {name=l130 lab=vbs}
+C {lab_pin.sym} 2420 750 0 1 {name=l131 lab=xbp}
+C {lab_pin.sym} 2420 720 0 1 {name=l132 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 720 0 0 {name=MSBP l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 690 0 1 {name=l133 lab=xbp}
+C {lab_pin.sym} 2780 720 0 0 {name=l134 lab=vbn}
+C {lab_pin.sym} 2820 750 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 2820 720 0 1 {name=l136 lab=vss}
+T {sink of the folded share} 2860 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 720 0 0 {name=M3BP l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 690 0 1 {name=l137 lab=sbp}
+C {lab_pin.sym} 3180 720 0 0 {name=l138 lab=xbp}
+C {lab_pin.sym} 3220 750 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 3220 720 0 1 {name=l140 lab=vss}
+T {mirror master} 3260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 720 0 0 {name=M5BP l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 690 0 1 {name=l141 lab=cbp}
+C {lab_pin.sym} 3580 720 0 0 {name=l142 lab=xbp}
+C {lab_pin.sym} 3620 750 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 3620 720 0 1 {name=l144 lab=vss}
+T {one finger of M3, a half} 3660 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 720 0 0 {name=MCBP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 690 0 1 {name=l145 lab=onb}
+C {lab_pin.sym} 3980 720 0 0 {name=l146 lab=gc}
+C {lab_pin.sym} 4020 750 0 1 {name=l147 lab=cbp}
+C {lab_pin.sym} 4020 720 0 1 {name=l148 lab=vss}
+T {p copy to onb, normal polarity} 4060 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 720 0 0 {name=MOBP l=2u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 690 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 4380 720 0 0 {name=l150 lab=gp}
+C {lab_pin.sym} 4420 750 0 1 {name=l151 lab=onb}
+C {lab_pin.sym} 4420 720 0 1 {name=l152 lab=vdd}
+T {balances the copy} 4460 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1020 0 0 {name=MPBN l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 990 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 1180 1020 0 0 {name=l154 lab=gp}
+C {lab_pin.sym} 1220 1050 0 1 {name=l155 lab=dbn}
+C {lab_pin.sym} 1220 1020 0 1 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1020 0 0 {name=M1BN l=1u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 990 0 1 {name=l157 lab=dbn}
+C {lab_pin.sym} 1580 1020 0 0 {name=l158 lab=refp}
+C {lab_pin.sym} 1620 1050 0 1 {name=l159 lab=sbn}
+C {lab_pin.sym} 1620 1020 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1020 0 0 {name=M2BN l=1u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 990 0 1 {name=l161 lab=dbn}
+C {lab_pin.sym} 1980 1020 0 0 {name=l162 lab=inn}
+C {lab_pin.sym} 2020 1050 0 1 {name=l163 lab=sbn}
+C {lab_pin.sym} 2020 1020 0 1 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1020 0 0 {name=MFBN l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 990 0 1 {name=l165 lab=dbn}
+C {lab_pin.sym} 2380 1020 0 0 {name=l166 lab=vbs}
+C {lab_pin.sym} 2420 1050 0 1 {name=l167 lab=xbn}
+C {lab_pin.sym} 2420 1020 0 1 {name=l168 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1020 0 0 {name=MSBN l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 990 0 1 {name=l169 lab=xbn}
+C {lab_pin.sym} 2780 1020 0 0 {name=l170 lab=vbn}
+C {lab_pin.sym} 2820 1050 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 2820 1020 0 1 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1020 0 0 {name=M3BN l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 990 0 1 {name=l173 lab=sbn}
+C {lab_pin.sym} 3180 1020 0 0 {name=l174 lab=xbn}
+C {lab_pin.sym} 3220 1050 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 3220 1020 0 1 {name=l176 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1020 0 0 {name=M5BN l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 990 0 1 {name=l177 lab=cbn}
+C {lab_pin.sym} 3580 1020 0 0 {name=l178 lab=xbn}
+C {lab_pin.sym} 3620 1050 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 3620 1020 0 1 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1020 0 0 {name=MCBN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 990 0 1 {name=l181 lab=opb}
+C {lab_pin.sym} 3980 1020 0 0 {name=l182 lab=gc}
+C {lab_pin.sym} 4020 1050 0 1 {name=l183 lab=cbn}
+C {lab_pin.sym} 4020 1020 0 1 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1020 0 0 {name=MOBN l=2u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 990 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 4380 1020 0 0 {name=l186 lab=gp}
+C {lab_pin.sym} 4420 1050 0 1 {name=l187 lab=opb}
+C {lab_pin.sym} 4420 1020 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1320 0 0 {name=MRB1 l=2.56u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1290 0 1 {name=l189 lab=sbp}
+C {lab_pin.sym} 1180 1320 0 0 {name=l190 lab=vtune}
+C {lab_pin.sym} 1220 1350 0 1 {name=l191 lab=sbn}
+C {lab_pin.sym} 1220 1320 0 1 {name=l192 lab=vss}
+T {one unit gives G, a half to each output} 1260 1310 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 2200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2280 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 0 2250 0 1 {name=l193 lab=xap}
+C {lab_pin.sym} 0 2310 0 1 {name=l194 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 2280 0 0 {name=CW2 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 100 2250 0 1 {name=l195 lab=xan}
+C {lab_pin.sym} 100 2310 0 1 {name=l196 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 2280 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 200 2250 0 1 {name=l197 lab=sap}
+C {lab_pin.sym} 200 2310 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 2280 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 300 2250 0 1 {name=l199 lab=san}
+C {lab_pin.sym} 300 2310 0 1 {name=l200 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 2280 0 0 {name=CW5 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 2250 0 1 {name=l201 lab=dap}
+C {lab_pin.sym} 400 2310 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 2280 0 0 {name=CW6 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 500 2250 0 1 {name=l203 lab=dan}
+C {lab_pin.sym} 500 2310 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 2280 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 600 2250 0 1 {name=l205 lab=xbp}
+C {lab_pin.sym} 600 2310 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 2280 0 0 {name=CW8 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 700 2250 0 1 {name=l207 lab=xbn}
+C {lab_pin.sym} 700 2310 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 2280 0 0 {name=CW9 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 800 2250 0 1 {name=l209 lab=sbp}
+C {lab_pin.sym} 800 2310 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 2280 0 0 {name=CW10 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 900 2250 0 1 {name=l211 lab=sbn}
+C {lab_pin.sym} 900 2310 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 2280 0 0 {name=CW11 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1000 2250 0 1 {name=l213 lab=dbp}
+C {lab_pin.sym} 1000 2310 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 2280 0 0 {name=CW12 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1100 2250 0 1 {name=l215 lab=dbn}
+C {lab_pin.sym} 1100 2310 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2480 0 0 {name=CW13 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 0 2450 0 1 {name=l217 lab=opa}
+C {lab_pin.sym} 0 2510 0 1 {name=l218 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 2480 0 0 {name=CW14 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 100 2450 0 1 {name=l219 lab=ona}
+C {lab_pin.sym} 100 2510 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 2480 0 0 {name=CW15 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 200 2450 0 1 {name=l221 lab=opb}
+C {lab_pin.sym} 200 2510 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 2480 0 0 {name=CW16 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 300 2450 0 1 {name=l223 lab=onb}
+C {lab_pin.sym} 300 2510 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 2480 0 0 {name=CW17 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 2450 0 1 {name=l225 lab=gp}
+C {lab_pin.sym} 400 2510 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 2480 0 0 {name=CW18 model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 500 2450 0 1 {name=l227 lab=gc}
+C {lab_pin.sym} 500 2510 0 1 {name=l228 lab=vss}
