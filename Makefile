@@ -83,10 +83,11 @@ test: deps netlist layout rules
 # ---------------------------------------------------------------- crossings
 # Outside CI: each block's shortest bench once at every crossing corner of
 # crossings/tatune.toml (ac filter, loops transconductor and buffer, cmfb,
-# startup bias, testmode xtest and slicer). A missed row does not stop the rest.
+# startup bias, headroom followers, xtest and testmode with the slicer). A
+# missed row does not stop the rest.
 crossings: deps netlist layout
 	@status=0; for corner in ss_cold_bcs ff_hot_wcs ff_hot_high; do \
-	  for bench in ac loops cmfb startup testmode; do \
+	  for bench in ac loops cmfb startup headroom xtest testmode; do \
 	    signoff sim crossings/tatune.toml $$bench --corner $$corner --samples 0 \
 	      --out build/crossings/$$bench.$$corner || status=1; \
 	  done; \

@@ -17,7 +17,7 @@ cloadp voutp 0  2p
 cloadn voutn 0  2p
 
 .control
-ac dec 40 10k 30meg
+ac dec 40 1k 30meg
 write ac.raw v(voutp) v(voutn)
 .endc
 .end

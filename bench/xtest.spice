@@ -48,7 +48,7 @@ print headroom_m1ap headroom_m1an headroom_m1bp headroom_m1bn
 print headroom_m2ap headroom_m2an headroom_m2bp headroom_m2bn
 ac dec 20 1k 10meg
 write xtest_ac.raw i(vgp) i(vgn) i(vopa) i(vona) i(vopb) i(vonb)
-dc vsig -0.2 0.2 0.002
+dc vsig -0.3 0.3 0.002
 write xtest_dc.raw v(sig) i(vopa) i(vona) i(vopb) i(vonb)
 .endc
 .end

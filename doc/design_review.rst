@@ -38,24 +38,25 @@ The table lists the cases of the first review.
      - The test-mode amplitude is set by output conductance, so xgl saturates
        and the frequency falls 4 to 7%.
      - S
-     - xtest has a hard current limit (its follower stack runs near I1/10 with a
-       1:8 mirror) and xgl runs at twice the current. The amplitude is printed.
-       The start is slower than 20 us (doc/failures.rst, section 9).
-     - testmode bench (amplitude_mvpp, testmode_edge at every corner)
+     - xtest's clipped half bounds the amplitude (case T1 below) and xgl runs
+       at twice the current. The amplitude is held by its own row.
+     - testmode_amplitude and testmode_edge at every corner
    * - R3
      - Start time misses 20 us at G/100 per output.
      - S
-     - Cascoded outputs on every cell (0.25 to 0.68 uS a output, not yet
-       G/200). The start time is the time for the envelope to reach 90% of its
-       final value.
-     - testmode_start at every corner
+     - Cascoded outputs that copy half of the mirror master, 0.08 to 0.17 uS
+       an output (case T2 below). The start time is the time for the envelope
+       to reach 90% of its final value.
+     - testmode_start and testmode_growth at every corner
    * - R4
      - Excess phase moves the edge by 2.3% a degree, which the replica does not
        see.
      - S
-     - The mirror gate X is kept small (4 um2 devices) and the output cascode
-       gates load S, which adds a little lead. The loops bench prints the
-       transconductor's excess phase at 1 MHz (0.14 to 0.65 degree).
+     - The fold node and the follower source are kept fast, so the follower
+       loop has 58 to 69 degrees of margin. The loops bench prints the
+       transconductor's excess phase at 1 MHz, 0.55 to 1.27 degrees over the
+       corners, above the plan's 0.5 degree (listed in signoff/pending); its
+       systematic part moves the edge and the test-mode ratio alike.
      - loops bench (gm_excess_deg) and the edge rows at every corner
    * - R5
      - An open replica integrator rails under mismatch.
@@ -74,20 +75,23 @@ The table lists the cases of the first review.
      - A starved follower drives its bottom gate high, so its sinks hold the
        neighbouring nodes low and the ladder latches.
      - S
-     - The output cascode gates ride on S, a diode from X to S carries the
-       source current when the follower starves, and each CMFB has a catch
-       that pulls a starved node up. The latch was seen in simulation first.
+     - The output cascode gates ride on S, a diode from X to S clamps X when
+       the follower starves, and each CMFB has a catch that pulls a starved
+       node up. The fold devices of the bias replica have a grounded gate, so
+       the replica cannot rest with its master gate low.
      - startup at every corner, and cm_dip_recovery at ss_cold and ff_cold
    * - R8
      - The tuning span is 2.6 times in gm.
      - M
-     - The triode device runs near 0.3 V of overdrive at typical, and vtune_v is
-       printed by every tuned bench.
+     - vtune spans 0.59 V (ff_cold) to 0.96 V (ss_hot) inside 0.55 V to
+       vdd - 0.05 V (ac bench), and vtune_v is printed by every tuned bench.
      - hd3 and edge at ff_cold
    * - R9
      - xgl needs I1 of at least 12 uA for a signal current below 0.3 I1.
      - M
-     - I1 = 14 uA at typical, xgl at 2 I1.
+     - The triode pair carries 2G for output copies of half the master, so
+       the signal current in the follower loop is about 0.3 I1 in xin at
+       100 mVpp and in xgl, which runs at 2 I1.
      - power, hd3
    * - R10
      - Thermal noise is 65 to 90 uVrms, not 65.
@@ -124,16 +128,103 @@ Two cases were read against the plan after the first review.
        resonator's net loss in test mode is negative, so the amplitude is set by
        the main cells clipping and not by xtest.
      - S
-     - The kept share of each termination's output B is 0.5125 and the steered
-       share 0.4875, each from its own copy of the bottom device, which leaves a
-       defined loss of G/40 on n1 and on n3 in test mode. The output
-       conductance adds G/160 to G/60 on each node at every corner, which is
-       more than the lag of the gyrator cells takes away.
-     - testmode bench (amplitude_mvpp, 124 to 211 mVpp) at every corner
+     - First fixed by a defined loss of G/40 (kept share 0.5125). Now the
+       clipped half of xtest turns into a net loss of G/2 at large amplitude,
+       which bounds the oscillation even where the lag makes the open
+       resonance gain, so the shares are equal halves again.
+     - testmode_amplitude at every corner
    * - S2
      - The held 10 mV step drives xtest past its limit, so the oscillation hardly
        grows.
      - S
-     - xtest and the slicer take v(n3p) - v(n1p), which equals v3 in the
-       resonance while the step's DC level cancels.
+     - xtest takes (v3 - v1)/2 and the slicer v(n3p) - v(n1p); both equal v3
+       in the resonance while the step's DC level cancels.
      - testmode_start at every corner
+
+4 Review of the first transistor cut
+====================================
+
+The first circuit was measured at the five corners and its plan revised. The
+table lists the cases of that review, the fix taken and the run or test that
+covers each. Figures name their bench; unless stated they come from the
+schematic cells with the drawn gyrator extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - T1
+     - One clipping test cell cannot start the oscillation in 20 us, because
+       its describing function falls as 1/A.
+     - S
+     - xtest is split into a 3G/4 half of reversed polarity that clips near
+       11 to 18 mV and a linear G/2 half of normal polarity with at least 2.8
+       times its current limit (xtest bench). It senses (v3 - v1)/2 on two
+       gates a side, so the common modes of n1 and n3 cancel.
+     - testmode_start at every corner, testmode_mismatch (4 samples), and
+       period_settle_us printed by the testmode bench
+   * - T2
+     - The resonator's loss is larger than counted: outputs of 0.25 to
+       0.68 uS, and a defined loss of G/40.
+     - S
+     - Each output copies half of a strong-inversion master, with a cascode
+       gate at the cascode's own density, so an output is 0.08 to 0.17 uS
+       (cell bench outside CI). The kept and steered shares are equal halves.
+     - testmode_growth (at least 1.1e5 /s) at every corner
+   * - T3
+     - The clip point does not track G over temperature.
+     - S
+     - xtest is sized for the worst spread of its clip point (11.2 mV at
+       ss_cold to 18.5 mV at ff_hot, xtest bench) rather than tracked by a
+       replica, and the start and amplitude are shown at both ends.
+     - testmode at ss_cold and ff_hot, and testmode_amplitude (30 to 120 mVpp)
+       at every corner
+   * - T4
+     - The followers have no headroom at ff_hot.
+     - S
+     - Each follower's drain is folded up through a short PMOS whose gate sits
+       on vbs, a copy of the follower source level; the bias replica and
+       xtest are folded too.
+     - follower_headroom (headroom bench) and xtest_headroom (xtest bench) at
+       every corner, at least 50 mV, and the crossing runs
+   * - T5
+     - The edge spread over mismatch does not fit the limit.
+     - S
+     - The replica section sits on the filter's bias lines, and the mirror
+       masters run in strong inversion. The triode devices stay small, since
+       their gate capacitance on the follower source costs the follower
+       loop's phase margin. Sigma stays near 1.9% (design failures,
+       section 17).
+     - edge_mismatch (8 samples); the sigma target is listed in
+       signoff/pending
+   * - T6
+     - The test-mode ratio spreads over the corners.
+     - S
+     - Not closed here: the ratio is still the design-value model's. The
+       spread of f3dB over fosc is 1.3% over the corners (testmode bench),
+       narrower than the first cut's 3.8%.
+     - testmode_edge at every corner; the characterised model is listed in
+       signoff/pending
+   * - T7
+     - Poly resistor noise in ngspice was not shown.
+     - M
+     - A deck with each resistor alone gives 1.000 (rppd) and 1.001 to 1.003
+       (rhigh) of 4kT/R at tt, ss_cold and ff_hot.
+     - rppd_noise and rhigh_noise at every corner (resnoise bench)
+   * - T8
+     - The in-phase mode's DC gain and pole were misstated in the plan.
+     - M
+     - Plan corrected; no circuit change.
+     - none needed
+   * - T9
+     - The linear half of xtest must stay linear to about 3.6 times the clip
+       point.
+     - M
+     - The linear half's limit is 2.8 to 4.2 times the clipped half's (xtest
+       bench).
+     - testmode_amplitude at every corner

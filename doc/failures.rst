@@ -114,9 +114,9 @@ unless stated.
    and at ff_hot it is still growing at 122 us, because the growth rate is
    about 1e5 /s while the limit of xtest is reached gently.
 
-testmode_start and testmode_mismatch stay in signoff/pending. A faster start
-needs less loss on the resonance (output conductance of 0.25 to 0.68 uS an
-output, against G/200 in the plan) or a sharper limit in xtest.
+A faster start needed less loss on the resonance (output conductance of 0.25
+to 0.68 uS an output, against G/200 in the plan) and a sharper limit in xtest,
+both taken in sections 15 and 18.
 
 10 Edge over mismatch
 =====================
@@ -217,3 +217,57 @@ CI, 16 to 20 samples).
 The triode pair's threshold mismatch over its overdrive (about 0.17 V at tt)
 remains the largest part, followed by the follower's. The 8 samples read 0.963
 to 1.025 MHz (sigma 1.9%), against the target of 0.8%.
+
+18 Split test transconductor
+============================
+
+xtest was rebuilt as a clipped 3G/4 half of reversed polarity beside a linear
+G/2 half. The attempts, all at tt on the schematic unless stated:
+
+1. The first cut's single G/4 cell on the new transconductors started in
+   35 us at 520 mVpp, and fosc fell to 659 kHz (edge error 33%): its limit no
+   longer bounded the swing, so xgl saturated.
+2. A split cell with NMOS sinks only, on the pair n3p against n1p, did not
+   oscillate. n3's common mode sat 27 mV below n1's, against a clip point of
+   17 mV, so the clipped half stayed in its limit. Each follower now has two
+   gates (n3p with n1n, n1p with n3n), so its source sits at their mean and
+   the cell sees (v3 - v1)/2 with the common modes cancelled, and PMOS
+   sources balance the copies.
+3. A clipped half with no extra follower current had 12.8 to 35.6 degrees of
+   excess phase: the follower's gm stayed near its triode's, so the source
+   did not follow. An extra follower current that the mirror master does not
+   carry restores the follower.
+4. Long mirror fingers for matching gave 4.4 to 19.8 degrees of excess phase.
+5. A clip point lowered to 12.4 mV brought every amplitude to 40 to 59 mVpp,
+   but one of 4 mismatch samples then started only after 36.7 us. The clip
+   point stays at 14.5 mV at tt (11.2 to 18.5 mV over the corners), and the
+   amplitude runs to 69 mVpp at ff_hot, inside its row.
+6. Longer mirror fingers with a longer linear-half mirror brought that sample
+   only to 24.4 us, and raised the excess phase at ss_hot to 4.7 degrees.
+
+The clipped half is linear to about 10 mV, so the ladder's DC offset between
+its modes under mismatch (-1.6 to +6.3 mV over 4 samples) and xtest's own
+offset (about 3 mV sigma) are its weak point (testmode_mismatch).
+
+19 Test-mode growth under mismatch
+==================================
+
+The initial growth rate was first fitted to a transient with a 1 mV step over
+the cycles below 5 mV. Under mismatch the test pin's own edge rings the
+resonance to 4 to 6 mV before the step (4 samples at tt), so no cycle lay below
+the window and the bench stopped. The growth is now the real part of the
+resonant pole pair of the linearised test mode, fitted to an ac sweep of
+v(n3p) - v(n1p) near the resonance.
+
+20 Drawing the gyrator
+======================
+
+The kit's Magic generators needed care. Units of l = 0.13 um broke M1.b, M1.d
+and M2.b alone, so they are drawn without vias at a gate-to-contact distance of
+0.30 um. Two-finger units with joined gates broke M2.b, so each finger's gate
+is wired apart. cap_cmim is clamped to 30 um unless its limits are passed.
+LVS refuses the estimated wire loads (cparasitic) of the schematics, so the
+reference netlists of gm_term and cmfb are written without them. The single
+fingers of MQ, MF, MS and MX are placed side by side in mirror order rather
+than split into common-centroid pairs, since splitting them moved the
+gyrator's inductance by -7.5% on the schematic.

@@ -200,7 +200,7 @@ def testmode(run):
 TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
 TESTMODE_STEP   = 2e-6
 TESTMODE_LEVEL  = 10e-3
-TESTMODE_RECORD = 60e-6
+TESTMODE_RECORD = 122e-6
 TEST_ASSERTED   = 0.5e-6
 RESONANCE_LOW   = 0.6e6
 RESONANCE_HIGH  = 1.4e6

@@ -297,7 +297,10 @@ def oscillation(t, v, t_step):
         raise MeasureError(
             f"{max(late.size - 1, 0)} cycles in the last 40% of the record, {MINIMUM_CYCLES} needed: no oscillation")
     frequency = (late.size - 1) / (late[-1] - late[0])
-    whole = np.isfinite(swings)
+
+    # the running mean is lopsided within half a period of either end of the grid
+    clear = (crossings[:-1] >= grid[0] + period / 2) & (crossings[1:] <= grid[-1] - period / 2)
+    whole = np.isfinite(swings) & clear
     stamps, swings = stamps[whole], swings[whole]
 
     final = stamps >= t[-1] - SETTLED_SHARE * record

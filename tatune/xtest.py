@@ -13,7 +13,7 @@ REFERENCE_HZ   = 1e3
 PHASE_HZ       = 1e6
 KNEE_SHARE     = 0.1
 FLAT_SHARE     = 0.2
-END_SHARE      = 0.1
+FLAT_SPAN      = 0.1
 SHIFT          = 25e-3
 FOLLOWERS      = tuple(f"headroom_m{k}{half}{side}" for k in (1, 2) for half in "ab" for side in "pn")
 AC_NAMES       = ["i(vgp)", "i(vgn)", "i(vopa)", "i(vona)", "i(vopb)", "i(vonb)"]
@@ -48,8 +48,10 @@ def excess_phase(frequency, current, at=PHASE_HZ):
 def current_limit(drive, current):
     """Half the span between the knees at which the slope falls to a tenth of the slope at zero drive.
 
-    Both ends of the sweep must be flat, so a sweep too short to reach the
-    limit fails instead of reading its end points as the limit.
+    Each side of zero drive must reach its knee and stay flat for a tenth of the
+    sweep beyond it, so a sweep too short to reach the limit fails instead of
+    reading its end points as the limit. Farther out the inputs leave their
+    range, and the current may rise again there.
     """
     drive = measure._sweep(drive, "drive", minimum=11)
     current = measure._samples(current, drive, "current")
@@ -61,14 +63,19 @@ def current_limit(drive, current):
         raise measure.MeasureError("no transconductance at zero drive")
 
     share = slope / centre
-    end = max(2, int(END_SHARE * drive.size))
-    if np.any(np.abs(share[:end]) > FLAT_SHARE) or np.any(np.abs(share[-end:]) > FLAT_SHARE):
-        raise measure.MeasureError("the output is still rising at an end of the sweep: no current limit")
     zero = int(np.searchsorted(drive, 0.0))
     above = np.flatnonzero(share[zero:] < KNEE_SHARE)
     below = np.flatnonzero(share[:zero] < KNEE_SHARE)
     if above.size == 0 or below.size == 0:
         raise measure.MeasureError("no knee on one side of zero drive")
+
+    # a limit shows as a flat span past each knee, whatever the ends do
+    span = max(2, int(FLAT_SPAN * drive.size))
+    beyond_above = share[zero + above[0]:zero + above[0] + span]
+    beyond_below = share[max(below[-1] - span + 1, 0):below[-1] + 1]
+    if (beyond_above.size < span or beyond_below.size < span
+            or np.any(np.abs(beyond_above) > FLAT_SHARE) or np.any(np.abs(beyond_below) > FLAT_SHARE)):
+        raise measure.MeasureError("the output does not stay flat past a knee within the sweep: no current limit")
     return float(abs(current[zero + above[0]] - current[below[-1]]) / 2)
 
 

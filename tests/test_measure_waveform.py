@@ -183,6 +183,17 @@ def test_oscillation_unsettled_raises():
         oscillation(t, growing(t, growth=GROWTH / 3, limit=np.inf), STEP_S)
 
 
+@pytest.mark.parametrize("end_cycles", [0.0, 0.35, 0.7])
+def test_record_may_end_at_any_phase(end_cycles):
+    # a settled swing under a slow wander of the mean, cut at any phase
+    t = uneven_time(120e-6 + end_cycles / OSCILLATOR, 2e-9, 10e-9)
+    envelope = 0.0257 * (1 - np.exp(-np.clip(t - STEP_S, 0, None) / 3e-6))
+    v = envelope * np.sin(2 * math.pi * OSCILLATOR * t) + 0.0015 * np.sin(2 * math.pi * 30e3 * t)
+    result = oscillation(t, v, STEP_S)
+    assert result.amplitude_pp == pytest.approx(2 * 0.0257, rel=0.01)
+    assert result.start_time - STEP_S == pytest.approx(3e-6 * math.log(10), rel=0.1)
+
+
 def test_oscillation_rejects_garbage():
     t = uneven_time(60e-6, 2e-9, 10e-9)
     v = growing(t)
