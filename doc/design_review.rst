@@ -198,16 +198,16 @@ schematic cells with the drawn gyrator extracted.
      - The replica section sits on the filter's bias lines, and the mirror
        masters run in strong inversion. The triode devices stay small, since
        their gate capacitance on the follower source costs the follower
-       loop's phase margin. Sigma stays near 1.9% (design failures,
+       loop's phase margin. Sigma stays near 2.0% (design failures,
        section 17).
      - edge_mismatch (8 samples); the sigma target is listed in
        signoff/pending
    * - T6
      - The test-mode ratio spreads over the corners.
      - S
-     - Not closed here: the ratio is still the design-value model's. The
-       spread of f3dB over fosc is 1.3% over the corners (testmode bench),
-       narrower than the first cut's 3.8%.
+     - Not closed here: the ratio is still the design-value model's. f3dB
+       over fosc runs from 1.036 to 1.054 over the corners, a spread of 1.7%
+       (testmode bench, CI run), narrower than the first cut's 3.8%.
      - testmode_edge at every corner; the characterised model is listed in
        signoff/pending
    * - T7

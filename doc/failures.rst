@@ -215,8 +215,9 @@ CI, 16 to 20 samples).
    Reverted.
 
 The triode pair's threshold mismatch over its overdrive (about 0.17 V at tt)
-remains the largest part, followed by the follower's. The 8 samples read 0.963
-to 1.025 MHz (sigma 1.9%), against the target of 0.8%.
+remains the largest part, followed by the follower's. The 8 samples read 0.967
+to 1.031 MHz (sigma 2.0%) in the CI run of this tree, against the target of
+0.8%.
 
 18 Split test transconductor
 ============================
