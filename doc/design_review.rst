@@ -165,9 +165,12 @@ schematic cells with the drawn gyrator extracted.
      - xtest is split into a 3G/4 half of reversed polarity that clips near
        11 to 18 mV and a linear G/2 half of normal polarity with at least 2.8
        times its current limit (xtest bench). It senses (v3 - v1)/2 on two
-       gates a side, so the common modes of n1 and n3 cancel.
-     - testmode_start at every corner, testmode_mismatch (4 samples), and
-       period_settle_us printed by the testmode bench
+       gates a side, so the common modes of n1 and n3 cancel. The slicer's
+       static hysteresis, 6.4 to 8.9 mV from a slow triangle on its inputs,
+       is 0.097 to 0.150 of the settled swing (testmode bench, CI run).
+     - testmode_start and testmode_hysteresis (at most a fifth) at every
+       corner, testmode_mismatch (4 samples), and period_settle_us printed by
+       the testmode bench
    * - T2
      - The resonator's loss is larger than counted: outputs of 0.25 to
        0.68 uS, and a defined loss of G/40.

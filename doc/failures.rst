@@ -272,3 +272,19 @@ reference netlists of gm_term and cmfb are written without them. The single
 fingers of MQ, MF, MS and MX are placed side by side in mirror order rather
 than split into common-centroid pairs, since splitting them moved the
 gyrator's inductance by -7.5% on the schematic.
+
+21 Test-mode edge read through the design-value ratio
+=====================================================
+
+The count is turned into an edge by the model's ratio of f3dB over fosc. With
+the first cut the measured ratio ran from 0.9945 to 1.0324 over the corners
+against the design-value model's 1.0188 (first cut's CI run). With the split
+test cell it runs from 1.036 to 1.054 (testmode bench, CI run with the drawn
+gyrator): the spread is narrower, but every corner sits above the design
+value, since the cells' excess phase (0.55 to 1.27 degrees a cell, loops
+bench) lowers fosc more than it lowers the edge. The edge read through 1.019
+is then 1.68 to 3.30% low, and testmode_edge misses at ss_hot (3.30%) and at
+the ff_hot_wcs crossing (3.14%). The design is not bent towards the design
+value: the fix is the model characterised from the block benches, whose
+ratio carries the cells' measured phase, and testmode_edge stays listed in
+signoff/pending with its best figure until that model is built.

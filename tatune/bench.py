@@ -177,6 +177,8 @@ def testmode(run):
     across = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
     periods = measure.period_settling(time, data["v(osc)"], TESTMODE_STEP)
+    # trip levels while it oscillates: the hysteresis and the slicer's delay at the swing's slew
+    trips = measure.trip_band(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), data["v(osc)"], TESTMODE_STEP)
 
     ratio = Ladder.ideal(keep=kept_share()).testmode_ratio(amplitude_aware=False)
     error = 100 * abs(counted.frequency * ratio - edge) / edge
@@ -189,6 +191,17 @@ def testmode(run):
     print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
     print(f"amplitude_n3_mvpp = {across.amplitude_pp * 1e3:.2f}")
     print(f"growth_per_s = {growth.growth:.4g}")
+    print(f"slicer_rise_mv = {trips.rising * 1e3:.3f}")
+    print(f"slicer_fall_mv = {trips.falling * 1e3:.3f}")
+    print(f"slicer_band_mv = {trips.band * 1e3:.3f}")
+
+    # the static hysteresis from a slow triangle on the slicer alone
+    run.simulate("slicer", {})
+    data = run.traces("slicer.raw", ["v(sig)", "v(osc)"])
+    static = measure.trip_band(data["time"], data["v(sig)"], data["v(osc)"], 0.0, share=1.0, minimum=2)
+    print(f"slicer_hysteresis_mv = {static.band * 1e3:.3f}")
+    print(f"slicer_offset_mv = {(static.rising + static.falling) / 2 * 1e3:.3f}")
+    print(f"slicer_hysteresis_share = {static.band / swing.amplitude_pp:.4f}")
     print(f"resonance_khz = {growth.frequency / 1e3:.3f}")
 
 

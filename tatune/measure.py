@@ -358,6 +358,40 @@ def period_settling(t, v, t_step, tolerance=PERIOD_TOLERANCE):
     return PeriodSettling(float(settle - t_step), settled)
 
 
+class TripBand(NamedTuple):
+    rising: float
+    falling: float
+    band: float
+
+
+def trip_band(t, v_in, v_logic, t_step, share=SETTLED_SHARE, minimum=MINIMUM_CYCLES):
+    """Input levels at which a comparator's output rises and falls, over the last share of the record.
+
+    The band (rising level minus falling level) is the hysteresis together with
+    the comparator's delay at the input's slew; a negative band means the
+    output switches before the input turns, which no hysteresis gives.
+    """
+    _, v_logic = _time_record(t, v_logic)
+    t, v_in = _time_record(t, v_in)
+    if not t[0] <= t_step < t[-1]:
+        raise MeasureError(f"step time {t_step:.4g} s lies outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    record = t[-1] - t[0]
+    final = t >= t[-1] - share * record
+    low, high = v_logic[final].min(), v_logic[final].max()
+    if high <= low:
+        raise MeasureError(f"logic signal is constant in the last {100 * share:g}% of the record: no edges")
+    mid = v_logic[final] - 0.5 * (low + high)
+    up = _rising_crossings(t[final], mid)
+    down = _rising_crossings(t[final], -mid)
+    if min(up.size, down.size) < minimum:
+        raise MeasureError(
+            f"{up.size} rising and {down.size} falling edges in the last {100 * share:g}% of the record, "
+            f"{minimum} of each needed")
+    rising = float(np.interp(up, t, v_in).mean())
+    falling = float(np.interp(down, t, v_in).mean())
+    return TripBand(rising, falling, rising - falling)
+
+
 # ------------------------------------------------------------------
 # Resonance of a linearised oscillator
 # ------------------------------------------------------------------

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tatune.measure import (MeasureError, harmonics, hd3_dbc, oscillation, period_settling,
-                            tone_amplitude, tone_gain_db)
+                            tone_amplitude, tone_gain_db, trip_band)
 
 
 def uneven_time(t_end, smallest, largest, seed=7):
@@ -279,3 +279,50 @@ def test_amplitude_of_a_difference(scale):
     common = 0.5 + 0.01 * (t > STEP_S)
     result = oscillation(t, (common + ring / 2) - (common - ring / 2), STEP_S)
     assert result.amplitude_pp == pytest.approx(scale * 2 * LIMIT_V, rel=1e-2)
+
+
+# ------------------------------------------------------------------
+# Trip band of a comparator
+# ------------------------------------------------------------------
+
+def hysteretic(t, v, low, high, delay=0.0):
+    """Output of an ideal comparator that rises above high and falls below low, after a delay."""
+    state, out = False, np.empty_like(v)
+    for k, level in enumerate(v):
+        if not state and level > high:
+            state = True
+        elif state and level < low:
+            state = False
+        out[k] = VDD if state else 0.0
+    return np.interp(t - delay, t, out, left=0.0)
+
+
+@pytest.mark.parametrize("low, high", [(-2e-3, 2e-3), (-1e-3, 4e-3), (0.0, 0.0)])
+def test_trip_band_of_known_thresholds(low, high):
+    t = uneven_time(60e-6, 0.5e-9, 2e-9)
+    v = 0.025 * np.sin(2 * math.pi * 1e6 * t)
+    result = trip_band(t, v, hysteretic(t, v, low, high), 2e-6)
+    assert result.rising == pytest.approx(high, abs=0.2e-3)
+    assert result.falling == pytest.approx(low, abs=0.2e-3)
+    assert result.band == pytest.approx(high - low, abs=0.3e-3)
+
+
+def test_trip_band_takes_the_delay_in():
+    t = uneven_time(60e-6, 0.5e-9, 2e-9)
+    amplitude, delay = 0.025, 20e-9
+    v = amplitude * np.sin(2 * math.pi * 1e6 * t)
+    slew_offset = amplitude * math.sin(2 * math.pi * 1e6 * delay)
+    result = trip_band(t, v, hysteretic(t, v, -2e-3, 2e-3, delay), 2e-6)
+    assert result.band == pytest.approx(4e-3 + 2 * slew_offset, abs=0.4e-3)
+
+
+def test_trip_band_rejects_a_silent_output():
+    t = uneven_time(60e-6, 0.5e-9, 2e-9)
+    v = 0.025 * np.sin(2 * math.pi * 1e6 * t)
+    with pytest.raises(MeasureError, match="no edges"):
+        trip_band(t, v, np.zeros_like(t), 2e-6)
+    with pytest.raises(MeasureError, match="needed"):
+        slow = 0.025 * np.sin(2 * math.pi * 200e3 * t)
+        trip_band(t, slow, hysteretic(t, slow, -2e-3, 2e-3), 2e-6)
+    with pytest.raises(MeasureError):
+        trip_band(t, v, hysteretic(t, v, -2e-3, 2e-3), t[-1] + 1e-6)
