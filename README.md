@@ -87,6 +87,7 @@ signoff/gyrator.toml.
 | xtest_headroom | at least 50 | mV | 342.3 | 218 | ff_hot | met |
 | testmode_amplitude | 30 to 120 | mV | 61.15 | 47.9 | ss_cold | met |
 | testmode_growth | at least 110000 | 1/s | 293700 | 238100 | ff_hot | met |
+| testmode_hysteresis | 0 to 0.2 |  | 0.1385 | 0.1504 | ss_cold | met |
 | rppd_noise | 0.9 to 1.1 |  | 1 | 1.00001 | ss_cold | met |
 | rhigh_noise | 0.9 to 1.1 |  | 1.0018 | 1.00337 | ss_cold | met |
 <!-- results end -->
