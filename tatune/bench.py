@@ -282,10 +282,7 @@ iinj 0 {net} dc 0 ac {{iac}}
 
 def break_loop(text, subckt, instance, net):
     """Move NET of INSTANCE inside SUBCKT to NET_drive and insert the injection sources."""
-    pattern = re.compile(r"(?ims)^(\.subckt\s+%s\b.*?)(^\.ends\b)" % re.escape(subckt))
-    match = pattern.search(text)
-    if not match:
-        raise BenchError(f"no subcircuit {subckt} to break")
+    match = subcircuit(text, subckt)
     body = match[1]
     line = re.compile(r"(?im)^(%s\s.*)$" % re.escape(instance))
     found = line.search(body)
@@ -334,7 +331,8 @@ CM_LOOPS = [
 
 
 def subcircuit(text, name):
-    match = re.search(r"(?ims)^\.subckt\s+%s\b.*?^\.ends\b[^\n]*" % re.escape(name), text)
+    """Match of subcircuit NAME: group 1 its header and body, group 2 its .ends line."""
+    match = re.search(r"(?ims)^(\.subckt\s+%s\b.*?)(^\.ends\b[^\n]*)" % re.escape(name), text)
     if not match:
         raise BenchError(f"no subcircuit {name} in the netlists")
     return match

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from tatune.bench import BenchError, break_loop, follower_paths, loop_margin, settling
+from tatune.bench import BenchError, break_flat, break_loop, follower_paths, loop_margin, settling
 
 FREQUENCY = np.logspace(3, 9, 2001)
 
@@ -230,8 +230,6 @@ X4 cmfbl vss cap_cmim w=6u l=6u
 
 
 def test_flat_break_moves_the_amplifier_and_keeps_the_loads():
-    from tatune.bench import break_flat
-
     broken = break_flat(FLAT, "gyrator", "xcml", "cmfbl").splitlines()
     assert "X1 xcml_tail_p vcm cmfbl_drive vss sg13_lv_nmos w=4u l=0.5u" in broken
     assert "X2 vdd cmfbl_drive cmfbl_drive vdd sg13_lv_pmos w=4u l=2u" in broken
@@ -240,7 +238,5 @@ def test_flat_break_moves_the_amplifier_and_keeps_the_loads():
 
 
 def test_flat_break_without_the_amplifier_fails():
-    from tatune.bench import break_flat
-
     with pytest.raises(BenchError):
         break_flat(FLAT, "gyrator", "xcm1", "cmfb1")
