@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------
 # Makefile  Build, simulate and sign off tatune
 # ----------------------------------------------------------------------
-PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := gm_cell gm_term gm_return gm_test cmfb bias buffer slicer
@@ -12,13 +13,13 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH    ?= ac
 CORNER   ?= tt
 
-.PHONY: all deps netlist layout rules main test sim results crossings clean
+.PHONY: all deps netlist layout rules main test sim results crossings spectra flow plots clean
 
 all: deps netlist main
 
 # ---------------------------------------------------------------- Python
 deps:
-	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest, klayout.db" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, spicelib, pytest, klayout.db, matplotlib" 2>/dev/null || \
 	  $(PYTHON) -m pip install --quiet -r requirements.txt
 
 # ---------------------------------------------------------------- schematics
@@ -94,9 +95,32 @@ crossings: deps netlist layout
 	done; \
 	exit $$status
 
+# ---------------------------------------------------------------- spectra
+# Outside CI: two-tone intermodulation and a long output spectrum on the
+# model characterised at tt, ss_cold (worst HD3) and ff_hot (worst noise),
+# through records/tatune.toml into build/records.
+spectra: deps netlist layout
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  signoff sim records/tatune.toml spectra --corner $$corner --samples 0 \
+	    --out build/records/spectra.$$corner || status=1; \
+	done; \
+	exit $$status
+
+# ---------------------------------------------------------------- counter layout
+# The counter through the OpenROAD flow into build/flow, with its slack,
+# routing violations and layout picture (build/flow/counter.png).
+flow:
+	bash flow/run.sh
+
 results:
 	$(PYTHON) -m tatune.results signoff/tatune.limits.toml signoff/tatune.toml \
 	  build/signoff/tatune/spec/values.csv README.md
+	$(PYTHON) -m tatune.results signoff/tatune.limits.toml signoff/tatune.toml \
+	  build/signoff/tatune/spec/values.csv doc/datasheet.rst
+
+# Datasheet curves from the last full run of signoff/tatune.toml
+plots:
+	$(PYTHON) -m tatune.plots build/signoff/tatune
 
 clean:
 	rm -rf build

@@ -17,6 +17,8 @@ cloadn voutn 0  2p
 
 .control
 noise v(voutp,voutn) vsig dec 20 10k 1meg
+setplot noise1
+write noise.raw inoise_spectrum onoise_spectrum
 setplot noise2
 let vin_rms = inoise_total
 echo "vin_rms = $&vin_rms"

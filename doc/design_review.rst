@@ -208,11 +208,13 @@ schematic cells with the drawn gyrator extracted.
    * - T6
      - The test-mode ratio spreads over the corners.
      - S
-     - Not closed here: the ratio is still the design-value model's. f3dB
-       over fosc runs from 1.036 to 1.054 over the corners, a spread of 1.7%
-       (testmode bench, CI run), narrower than the first cut's 3.8%.
-     - testmode_edge at every corner; the characterised model is listed in
-       signoff/pending
+     - The testmode bench characterises the model at its own corner and
+       tuning and takes the ratio at the model's settled amplitude (1.035 to
+       1.050). The model's fosc lies within 0.4% of the slicer's, so the edge
+       read through it is 0.09 to 0.43% from the measured edge (testmode
+       bench, each corner run alone). f3dB over fosc itself runs from 1.036
+       to 1.054, a spread of 1.7%.
+     - testmode_edge at every corner, model_edge at every corner
    * - T7
      - Poly resistor noise in ngspice was not shown.
      - M
@@ -231,3 +233,27 @@ schematic cells with the drawn gyrator extracted.
      - The linear half's limit is 2.8 to 4.2 times the clipped half's (xtest
        bench).
      - testmode_amplitude at every corner
+
+5 Review of the counter
+=======================
+
+The counter's sequences were read against its RTL before the testbench was
+written. The table lists the case that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - C1
+     - A tester that holds start high gets a new window as soon as one ends,
+       so done stands for one clock cycle and the count is cleared at once.
+     - S
+     - A window begins on the rising edge of start (design failures,
+       section 23).
+     - counter_bench, whose testbench holds start through every window and
+       the hold after it

@@ -286,5 +286,30 @@ bench) lowers fosc more than it lowers the edge. The edge read through 1.019
 is then 1.68 to 3.30% low, and testmode_edge misses at ss_hot (3.30%) and at
 the ff_hot_wcs crossing (3.14%). The design is not bent towards the design
 value: the fix is the model characterised from the block benches, whose
-ratio carries the cells' measured phase, and testmode_edge stays listed in
-signoff/pending with its best figure until that model is built.
+ratio carries the cells' measured phase. The testmode bench now characterises
+the model at its own corner and tuning, and its ratio of 1.035 to 1.050 puts
+the edge read from the count 0.09 to 0.43% from the measured edge (testmode
+bench, each corner run alone).
+
+22 Model cells held at vcm
+==========================
+
+The first characterisation held every block's nodes at vcm. The model's edge
+then missed the filter's by 2.85% at ff_cold and 1.14% at ss_hot (model bench,
+first cut). In the filter n1, nl and n3 sit about 5 mV below vcm at ff_cold and
+10 mV above it at ss_hot, and at ff_cold the low tuning voltage makes G steep in
+the node level. A short operating-point run of the filter now reads each node's
+common mode, every block is held at the level of the node that it drives, and
+the offsets are printed beside the figures (cm1_mv, cml_mv, cm3_mv). The edge
+error fell to 0.013 to 0.057% over the five corners (model bench, each corner
+run alone).
+
+23 Counter restarted by a held start
+====================================
+
+The first counter began a window whenever start was high and the counter idle.
+A tester that held start high got a new window as soon as one ended, so done
+stood for one clock cycle and the count was cleared at once. A window now begins
+on the rising edge of start, and the testbench holds start through every window
+and the hold that follows, where done and the count must not move. The first
+RTL fails that testbench with 158 failures.

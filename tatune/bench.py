@@ -10,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, trim
-from .model import Ladder
 from .raw import read_traces
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -169,7 +168,11 @@ def testmode(run):
     growth = measure.resonance_growth(data["frequency"], differential(data, "v(x1.n3p)", "v(x1.n1p)"),
                                       RESONANCE_LOW, RESONANCE_HIGH)
 
-    run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": TESTMODE_RECORD}, top)
+    # counter under d_cosim, compiled here and read back at the end
+    from . import counter
+    cosim = counter.cosim_setup(run.folder, run.vdd)
+
+    run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": TESTMODE_RECORD, **cosim}, top)
     data = run.traces("testmode.raw", TESTMODE_NODES)
     time = data["time"]
     check_test_pin(time, data["v(test)"], run.vdd)
@@ -180,11 +183,17 @@ def testmode(run):
     # trip levels while it oscillates: the hysteresis and the slicer's delay at the swing's slew
     trips = measure.trip_band(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), data["v(osc)"], TESTMODE_STEP)
 
-    ratio = Ladder.ideal(keep=kept_share()).testmode_ratio(amplitude_aware=False)
+    # ratio of the model characterised at this corner and tuning, at its settled amplitude
+    from .characterise import ladder
+    model = ladder(run, vtune)
+    oscillation = model.testmode_oscillation()
+    ratio = model.edge_hz() / oscillation.frequency
     error = 100 * abs(counted.frequency * ratio - edge) / edge
     print(f"f3db_mhz = {edge / 1e6:.5f}")
     print(f"fosc_khz = {counted.frequency / 1e3:.3f}")
     print(f"model_ratio = {ratio:.5f}")
+    print(f"model_fosc_khz = {oscillation.frequency / 1e3:.3f}")
+    print(f"model_amplitude_mvpp = {oscillation.amplitude_pp * 1e3:.2f}")
     print(f"edge_error_pct = {error:.3f}")
     print(f"start_us = {(swing.start_time - TESTMODE_STEP) * 1e6:.3f}")
     print(f"period_settle_us = {periods.time * 1e6:.3f}")
@@ -203,6 +212,14 @@ def testmode(run):
     print(f"slicer_offset_mv = {(static.rising + static.falling) / 2 * 1e3:.3f}")
     print(f"slicer_hysteresis_share = {static.band / swing.amplitude_pp:.4f}")
     print(f"resonance_khz = {growth.frequency / 1e3:.3f}")
+
+    # counter under d_cosim: its count against the slicer's measured frequency
+    result = counter.cosim_result(run.traces("testmode.raw", counter.COSIM_NODES), run.vdd)
+    expected = counted.frequency * counter.cosim_window()
+    print(f"counter_count = {result.count}")
+    print(f"counter_expected = {expected:.3f}")
+    print(f"counter_error = {result.count - expected:.3f}")
+    print(f"counter_pass = {result.passed}")
 
 
 # ---------------------------------------------------------------- test-mode set-up
@@ -240,28 +257,6 @@ def check_test_pin(time, level, vdd):
         raise BenchError(f"test pin reaches {before.max():.3f} V before it is asserted")
     if after.min() < 0.9 * vdd:
         raise BenchError(f"test pin falls to {after.min():.3f} V in test mode, below 90% of vdd")
-
-
-GM_TERM = ROOT / "build" / "xschem" / "gm_term.spice"
-
-
-def kept_share(path=GM_TERM):
-    """Share of a termination that stays on its own node in test mode, from gm_term's copies.
-
-    The cell list holds the drawn gyrator, extracted flat, so the shares are read
-    from gm_term's schematic netlist, which the layout matches.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no gm_term netlist; run make netlist")
-    text = path.read_text()
-    widths = {}
-    for name in ("XM5BP", "XM5TP"):
-        found = re.search(r"(?im)^%s\s.*?\bw=([0-9.]+)u\b" % name, text)
-        if not found:
-            raise BenchError(f"gm_term has no {name} with a width")
-        widths[name] = float(found[1])
-    return widths["XM5BP"] / (widths["XM5BP"] + widths["XM5TP"])
 
 
 def deck_only(name, figures):

@@ -11,6 +11,8 @@ from .corners import worst
 
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
+RST_BEGIN = ".. corners begin"
+RST_END = ".. corners end"
 LOGS = ("command.log", "run.log")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -141,11 +143,56 @@ def table(specs, values, folder=None, corners=()):
     return "\n".join(lines)
 
 
+def corner_values(spec, values, folder, corners):
+    """Worst figure at each corner, from values.csv or else the corners' logs."""
+    found = {where: value for where, value in values.get(spec["name"], {}).items()
+             if "sample" not in where and "sigma" not in where}
+    if not found and folder is not None:
+        found, _ = from_logs(folder, spec, corners)
+    return found
+
+
+def rst_table(header, rows):
+    """Simple RST table, columns as wide as their longest entry."""
+    widths = [max(len(str(line[k])) for line in [header, *rows]) for k in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *(line(row) for row in rows), rule])
+
+
+def corner_table(specs, values, folder=None, corners=()):
+    """One column per corner; a missed figure is set in bold, a corner with no figure as a dash."""
+    rows = []
+    for spec in specs:
+        if spec.get("samples") or not ("min" in spec or "max" in spec):
+            continue
+        found = corner_values(spec, values, folder, corners)
+        cells = [spec["name"], limit_text(spec), spec.get("unit", "")]
+        for corner in corners:
+            if corner not in spec.get("corners", corners) or corner not in found:
+                cells.append("-")
+            elif margin(found[corner], spec) < 0:
+                cells.append(f"**{found[corner]:.4g}**")
+            else:
+                cells.append(f"{found[corner]:.4g}")
+        rows.append(cells)
+    return rst_table(["Row", "Limit", "Unit", *corners], rows)
+
+
 def render(limits, config, values_path, readme):
     documents = [tomllib.loads(Path(path).read_text()) for path in (limits, config)]
     specs = [spec for document in documents for spec in document.get("spec", [])]
     corners = [corner["name"] for document in documents for corner in document.get("corner", [])]
     text = Path(readme).read_text()
+    if Path(readme).suffix == ".rst":
+        if RST_BEGIN not in text or RST_END not in text:
+            raise ResultsError(f"{readme}: no corner table markers")
+        body = corner_table(specs, read_values(values_path), Path(values_path).parent, corners)
+        return re.sub(re.escape(RST_BEGIN) + r".*?" + re.escape(RST_END),
+                      lambda _: f"{RST_BEGIN}\n\n{body}\n\n{RST_END}", text, flags=re.S)
     if BEGIN not in text or END not in text:
         raise ResultsError(f"{readme}: no results markers")
 

@@ -97,28 +97,6 @@ def test_signal_still_moving_fails():
         settling(time, [time * 1e4], 0.0)
 
 
-# ---------------------------------------------------------------- kept share
-
-TERMINATION = """.subckt gm_term inp inn
-XM5BP cbp xp vss vss sg13_lv_nmos w=2.1u l=1u ng=1 m=1
-XM5TP ctp xp vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1
-.ends
-"""
-
-
-def test_kept_share_from_the_drawn_copies(tmp_path):
-    from tatune.bench import kept_share
-
-    path = tmp_path / "gm_term.spice"
-    path.write_text(TERMINATION)
-    assert kept_share(path) == pytest.approx(0.525)
-    path.write_text(TERMINATION.replace("XM5TP", "XM5QP"))
-    with pytest.raises(BenchError):
-        kept_share(path)
-    with pytest.raises(BenchError):
-        kept_share(tmp_path / "missing.spice")
-
-
 # ---------------------------------------------------------------- test pin
 
 def pin_level(time, rise_s, high_v):

@@ -10,9 +10,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tatune.model import Cell, Ladder, ModelError
+from scipy import signal
+
+from tatune.model import Cell, Ladder, ModelError, Spectrum, Stage
 
 G = 40e-6
+RIPPLE_DB = 0.1
+STOP_DB = 22.25
 
 
 @pytest.fixture(scope="module")
@@ -49,6 +53,25 @@ def test_passband(normalized):
     gain_db = 20 * np.log10(np.abs(normalized.response(f)))
     assert gain_db.max() < 1e-6
     assert gain_db.min() == pytest.approx(-0.1, abs=0.005)
+
+
+def test_matches_the_elliptic_prototype(normalized):
+    # a third-order elliptic of 0.1 dB ripple and 22.25 dB least stopband loss,
+    # passband edge at 1 rad/s, against the ladder with its ripple edge at 1 Hz
+    b, a = signal.ellip(3, RIPPLE_DB, STOP_DB, 1.0, analog=True)
+    f = np.geomspace(0.01, 10.0, 2001)
+    _, prototype = signal.freqs(b, a, f)
+    assert np.max(np.abs(np.abs(normalized.response(f)) - np.abs(prototype))) < 5e-3
+
+
+def test_prototype_shows_a_factor_of_two_in_gm(normalized):
+    b, a = signal.ellip(3, RIPPLE_DB, STOP_DB, 1.0, analog=True)
+    f = np.geomspace(0.01, 10.0, 2001)
+    fast = with_cells(normalized, gm=2.0)
+    _, prototype = signal.freqs(b, a, f)
+    _, stretched = signal.freqs(b, a, f / 2)
+    assert np.max(np.abs(np.abs(fast.response(f)) - np.abs(prototype))) > 0.3
+    assert np.max(np.abs(np.abs(fast.response(f)) - np.abs(stretched))) < 5e-3
 
 
 def test_normalized_edge(normalized):
@@ -105,6 +128,70 @@ def test_noise_of_input_cell(scaled):
     assert scaled.noise_vin_rms() == 0
 
 
+def test_noise_of_a_flat_spectrum_equals_white(scaled):
+    density = 1e-24
+    table = Spectrum((1e3, 1e7), (density, density), density=True)
+    white = dataclasses.replace(scaled, xin=Cell(G, noise=density)).noise_vin_rms()
+    assert dataclasses.replace(scaled, xin=Cell(G, noise=table)).noise_vin_rms() == pytest.approx(white, rel=1e-9)
+
+
+def test_noise_of_a_flicker_spectrum(scaled):
+    f = np.geomspace(1e3, 1e7, 9)
+    table = Spectrum(tuple(f), tuple(1e-18 / f), density=True)
+    noisy = dataclasses.replace(scaled, xin=Cell(G, noise=table))
+    assert noisy.noise_vin_rms() == pytest.approx(math.sqrt(1e-18 / G ** 2 * math.log(100)), rel=1e-4)
+
+
+def test_incoherent_outputs_add_power(scaled):
+    density = 1e-24
+    together = dataclasses.replace(scaled, xin=Cell(G, noise=density)).noise_vin_rms()
+    apart = dataclasses.replace(scaled, xin=Cell(G, noise=density, coherence=0.0)).noise_vin_rms()
+    assert apart == pytest.approx(together / math.sqrt(2), rel=1e-9)
+
+
+def test_spectrum_outside_its_table_fails():
+    table = Spectrum((1e4, 1e6), (1.0, 2.0))
+    assert table(1e5) == pytest.approx(1.5)
+    with pytest.raises(ModelError):
+        table(2e6)
+    with pytest.raises(ModelError):
+        Spectrum((1e6, 1e4), (1.0, 2.0))
+    with pytest.raises(ModelError):
+        Spectrum((1e4, 1e6), (1.0, -2.0), density=True)
+
+
+def test_output_b_of_its_own(scaled):
+    unequal = dataclasses.replace(scaled, xin=Cell(G, gm_b=2 * G))
+    assert unequal.dc_gain() == pytest.approx(1.5, rel=1e-9)
+    assert unequal.xin.output("b").gm == 2 * G
+    assert unequal.xin.output("a").gm == G
+
+
+def test_output_stage_scales_the_response(scaled):
+    f = np.geomspace(100, 1e8, 61)
+    buffered = dataclasses.replace(scaled, output=Stage(tuple(f), tuple(0.5 / (1 + 1j * f / 10e6))))
+    assert buffered.dc_gain() == pytest.approx(0.5 * scaled.dc_gain(), rel=1e-6)
+    assert buffered.edge_hz() < scaled.edge_hz()
+    with pytest.raises(ModelError):
+        buffered.response([1e9])
+
+
+def test_cell_admittance_signs(scaled):
+    y = scaled.cell_admittance(1e3) / G
+    expected = np.array([[1, 1, 0], [-1, 0, 1], [0, -1, 1]])
+    assert np.real(y) == pytest.approx(expected, abs=1e-9)
+
+
+def test_split_test_cell(scaled):
+    split = Ladder.ideal(keep=0.5, split=True)
+    assert split.xtest.gm - split.xtest_linear.gm == pytest.approx(G / 4)
+    assert split.testmode_eigen()[0] == pytest.approx(2.23e5, rel=0.01)
+    small = split.testmode_oscillation().amplitude_pp
+    large = Ladder.ideal(keep=0.5, split=True, clip=30e-3).testmode_oscillation().amplitude_pp
+    assert 0.035 < small < 0.060
+    assert large / small == pytest.approx(2.0, rel=0.05)
+
+
 def cubic_input(ladder, ratio):
     return dataclasses.replace(ladder, xin=Cell(G, gm3=ratio * G))
 
@@ -121,6 +208,15 @@ def test_hd3_factor_of_two(scaled):
     single = cubic_input(scaled, -4.0).hd3_dbc()
     double = cubic_input(scaled, -8.0).hd3_dbc()
     assert double - single == pytest.approx(6.02, abs=0.15)
+
+
+def test_long_spectrum_of_input_cubic(scaled):
+    ladder = cubic_input(scaled, -9.0)
+    frequency, level = ladder.tone_spectrum(0.1, 200e3, periods=64)
+    assert frequency[64] == pytest.approx(200e3)
+    assert level[64] == pytest.approx(0.0)
+    assert level[192] == pytest.approx(ladder.hd3_dbc(0.1, 200e3), abs=0.1)
+    assert level[128] < -150
 
 
 def test_two_tone_im3(scaled):

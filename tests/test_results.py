@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import pytest
 
-from tatune.results import ResultsError, margin, read_values, render, table
+from tatune.results import ResultsError, corner_table, margin, read_values, render, table
 
 EDGE = {"name": "edge", "min": 0.96, "max": 1.04, "unit": "MHz"}
 NOISE = {"name": "noise", "max": 250, "unit": "uV"}
@@ -158,3 +158,25 @@ def test_missing_values_file_fails_even_with_logs(tmp_path):
     paths[2].unlink()
     with pytest.raises(ResultsError):
         render(*paths)
+
+
+# ---------------------------------------------------------------- datasheet table by corner
+
+def test_corner_table_puts_each_figure_in_its_column(tmp_path):
+    text = "row,where,value,unit,netlist\nedge,ff_hot,1.05,MHz,schematic\nedge,tt,1.002,MHz,schematic\n"
+    body = corner_table([EDGE], read_values(write(tmp_path, text)), corners=("tt", "ss_cold", "ff_hot"))
+    lines = body.splitlines()
+    assert lines[1].split() == ["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot"]
+    assert lines[3].split() == ["edge", "0.96", "to", "1.04", "MHz", "1.002", "-", "**1.05**"]
+
+
+def test_corner_table_needs_its_markers(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "edge"\nfigure = "ac.f3db_mhz"\nmin = 0.96\n')
+    values = write(tmp_path, "row,where,value,unit,netlist\nedge,tt,1.0,MHz,schematic\n")
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text("no markers here\n")
+    with pytest.raises(ResultsError):
+        render(limits, limits, values, sheet)
+    sheet.write_text(".. corners begin\n\n.. corners end\n")
+    assert "edge  at least 0.96" in render(limits, limits, values, sheet)

@@ -16,6 +16,9 @@ slicer gives the tester one logic signal to count. The gyrator (xg1, xg3, the
 common-mode amplifier of nl and its capacitor) is drawn in Magic, and every
 filter bench simulates its extracted netlist.
 
+The datasheet (doc/datasheet.rst) gives the design, its pins, the results at
+each corner, the test mode with its counter, and the limits still unmet.
+
 The ladder follows the elliptic example of "Lesson 7: Filter synthesis with
 Gm-C elements" (its headings are in Swedish and cited here in translation).
 
@@ -30,6 +33,22 @@ The top level (netlist/tatune.spice) has the pins below.
 | osc | out | slicer output in test mode, 0 in normal mode |
 | vcm | out | common-mode level for the driving stage (gates only) |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The test counter (rtl/tatune_counter.sv) counts the slicer's cycles for the
+production tester. Every port is synchronous to clk except rst_n and osc.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | tester clock, 20 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| start | in | 1 | a rising edge starts a window |
+| osc | in | 1 | slicer output, synchronised by two stages |
+| window | in | 16 | window length in clk cycles |
+| limit_lo | in | 16 | least count that passes |
+| limit_hi | in | 16 | greatest count that passes |
+| count | out | 16 | rising edges of osc in the window, saturating |
+| done | out | 1 | asserted at the end of the window until the next start |
+| pass | out | 1 | done and limit_lo <= count <= limit_hi |
 
 ## Block diagram
 
@@ -101,7 +120,10 @@ signoff/gyrator.toml.
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner |
 | `make layout` | draws the gyrator in Magic (build/layout/gyrator.gds) |
 | `make rules` | measures LU.b and the wide-metal spacing of Metal1 to Metal5 and TopMetal2 on that GDS |
-| `make results` | rewrites the results table above from the last full run |
+| `make results` | rewrites the results table above and the datasheet's table by corner from the last full run |
+| `make plots` | redraws the datasheet's curves (doc/response.png, noise.png, testmode.png) from the last full run |
+| `make flow` | the counter through the OpenROAD flow into build/flow, with its slack and routing violations |
+| `make spectra` | outside CI, two-tone intermodulation and a long output spectrum on the characterised model (records/tatune.toml) |
 | `make crossings` | outside CI, each block's shortest bench at the crossing corners of crossings/tatune.toml |
 
 `signoff` is a tool the project needs: it is installed on the project's
@@ -110,8 +132,9 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed in signoff/pending.
 
 The other tools are ngspice, xschem and Magic with the IHP SG13G2 kit under
-PDK_ROOT, and Python 3.11 with numpy, scipy, spicelib and klayout
-(requirements.txt).
+PDK_ROOT, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts
+under FLOW_HOME, and Python 3.11 with numpy, scipy, spicelib, matplotlib and
+klayout (requirements.txt).
 
 ## Files
 
@@ -119,10 +142,13 @@ PDK_ROOT, and Python 3.11 with numpy, scipy, spicelib and klayout
 |---|---|
 | xschem/ | leaf cells: gm_cell, gm_term, gm_return, gm_test, cmfb, bias, buffer, slicer; typeout.py writes bias and gm_test from their device tables |
 | netlist/ | ladder, gyrator and top level as SPICE subcircuits |
+| rtl/ | the test counter in SystemVerilog, its self-checking testbench and its reset test |
+| flow/ | the counter's OpenROAD flow script, settings and constraints |
 | layout/ | the gyrator's Magic script and the script that draws its picture |
 | bench/ | ngspice decks of the benches and the replica section |
-| tatune/ | measurements, bench driver, tuning search, ladder model, xtest bench and the layout rule measure |
+| tatune/ | measurements, bench driver, tuning search, ladder model and its characterisation, xtest bench, counter bench, datasheet curves and the layout rule measure |
 | signoff/ | sign-off configurations (filter and drawn gyrator), locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
-| doc/ | design review, design failures, crossing runs and the gyrator's picture |
+| records/ | the configuration of the model's spectra, run outside CI |
+| doc/ | datasheet with its curves, design review, design failures and crossing runs |
 | tests/ | pytest tests, their cases and the planted faults |
