@@ -42,7 +42,11 @@ The table gives each block's figures at the three crossings, from one
 `signoff sim crossings/tatune.toml` of each bench on this tree: the drawn
 gyrator extracted, the other blocks from their schematics. Every row that the
 sign-off configuration holds is met at the crossings except testmode_edge,
-which misses at ff_hot_wcs as it does at ss_hot (signoff/pending).
+which missed at ff_hot_wcs through the design-value ratio. The testmode bench
+now reads the edge through the model characterised at its corner, and a rerun
+of that bench alone at ff_hot_wcs gives 0.185% (ratio 1.0500, fosc
+962.0 kHz, the counter's count 0.14 above the slicer's frequency times its
+window). The other crossings were not rerun.
 
 .. list-table::
    :header-rows: 1

@@ -252,8 +252,9 @@ class Ladder:
         for values in ((self.c1, self.cl, self.c3, self.c2), self.caps_test or (1, 1, 1, 0)):
             if len(values) != 4 or min(values[:3]) <= 0 or values[3] < 0:
                 raise ModelError("node capacitances must be positive")
-        if not 0.5 <= self.keep <= 1:
-            raise ModelError(f"termination share {self.keep} must lie in 0.5 to 1")
+        # mismatch can steer a hair over half, so only a share outside 0 to 1 is refused
+        if not 0 <= self.keep <= 1:
+            raise ModelError(f"termination share {self.keep} must lie in 0 to 1")
 
     @classmethod
     def ideal(cls, G=40e-6, fp=770.7e3, ilim_test=0.2e-6, keep=0.525, split=False, clip=15e-3):

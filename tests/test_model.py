@@ -286,7 +286,10 @@ def test_invalid_parameters():
     with pytest.raises(ModelError):
         Cell(G, phase_deg=60)
     with pytest.raises(ModelError):
-        dataclasses.replace(Ladder.ideal(), keep=0.4)
+        dataclasses.replace(Ladder.ideal(), keep=1.2)
+    with pytest.raises(ModelError):
+        dataclasses.replace(Ladder.ideal(), keep=-0.1)
+    assert dataclasses.replace(Ladder.ideal(), keep=0.499).keep == 0.499
     with pytest.raises(ModelError):
         dataclasses.replace(Ladder.ideal(), mode="bypass")
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_trim.py  Bisection search of the tuning voltage
+# test_trim.py  Bracketed search of the tuning voltage
 # ------------------------------------------------------------------
 import math
 
@@ -22,7 +22,7 @@ def test_rising_measure_converges():
     x, evaluations = search(replica_edge, 0.55, 1.15, TARGET_HZ)
     assert replica_edge(x) == pytest.approx(TARGET_HZ, rel=1e-3)
     assert x == pytest.approx(ROOT_V, rel=2e-3)
-    assert evaluations <= 20
+    assert evaluations <= 8
 
 
 def test_falling_measure_converges():
