@@ -1,0 +1,311 @@
+==============================
+tatune 1 MHz channel filter
+==============================
+
+1 Design
+========
+
+tatune is a third-order elliptic gm-C lowpass with its -3 dB edge at 1.00 MHz,
+one instance for each I and Q baseband channel of a low-IF receiver on IHP
+SG13G2. It simulates the doubly terminated LC ladder with 0.1 dB ripple
+(C1 = C3 = 0.8740, C2 = 0.2411, L2 = 0.9083), so its passband is flat and its
+least loss from 2 to 20 MHz is 22.2 dB for ideal elements. The floating
+inductor is a gyrator of two transconductors and a grounded capacitor, and
+the terminations are transconductors fed back on their own node.
+
+Every transconductor is a fully differential source-follower pair whose
+sources are joined by a triode NMOS pair. The gate of that pair is the tuning
+pin vtune, so one voltage sets every G of 40 uS. The signal current is
+mirrored to two output pairs, and a common-mode amplifier on each ladder node
+sets the level of the outputs that drive it. A constant-gm bias cell with
+start-up feeds every cell and sets vcm from a replica of the input stack.
+
+In test mode the terminations are steered off the resonance and a split
+negative transconductor (a clipped 3G/4 half against a linear G/2 half) makes
+the ladder oscillate near its open resonance at a bounded amplitude. A
+continuous-time slicer turns v(n3p) - v(n1p) into the logic signal osc, and the
+counter gives the tester one count over a window of its clock.
+
+The block diagram shows the signal flow.
+
+::
+
+   vinp/vinn --> xin (2G) --> [n1] --xg1--> [nl] <--xg3-- [n3] --> buffer --> voutp/voutn
+                               |  <--xgl (-G)--'  '--xgl (+G)-->  |          (2 pF each)
+                               |-- C2 (floating, each side) ------|
+                               xg1 B and xg3 B terminate n1 and n3 (steered in test mode)
+                               xtest (G/4 net, test mode) reads (v3 - v1)/2
+                               slicer v(n3p) - v(n1p) --> osc --> counter --> count, done, pass
+   bias (constant gm, start-up, input-stack replica) feeds every cell
+   drawn gyrator: xg1, xg3, the common-mode amplifier of nl and CL
+
+The ladder follows the elliptic example of "Lesson 7: Filter synthesis with
+Gm-C elements" (its headings are in Swedish and cited here in translation).
+
+2 Pins
+======
+
+The analog top level (netlist/tatune.spice) has the pins below.
+
+========== ========= ============================================================
+Pin        Direction Function
+========== ========= ============================================================
+vinp, vinn in        differential input, common mode at vcm
+voutp,     out       buffered output, drives 2 pF on each side
+voutn
+vtune      in        tuning voltage, 0.55 V to vdd - 0.05 V
+test       in        logic 1 selects test mode
+osc        out       slicer output in test mode, 0 in normal mode
+vcm        out       common-mode level for the driving stage (gates only)
+vdd, vss   supply    1.08 to 1.32 V
+========== ========= ============================================================
+
+The counter (rtl/tatune_counter.sv) has the ports below. Every port is
+synchronous to clk except rst_n and osc.
+
+=========== ========= ====== ==================================================
+Port        Direction Width  Function
+=========== ========= ====== ==================================================
+clk         in        1      tester clock, 20 MHz
+rst_n       in        1      asynchronous reset, active low
+start       in        1      a rising edge starts a window
+osc         in        1      slicer output, synchronised by two stages
+window      in        16     window length in clk cycles
+limit_lo    in        16     least count that passes
+limit_hi    in        16     greatest count that passes
+count       out       16     rising edges of osc in the window, saturating
+done        out       1      asserted at the end of the window until the next start
+pass        out       1      done and limit_lo <= count <= limit_hi
+=========== ========= ====== ==================================================
+
+3 Operating conditions
+======================
+
+The filter is specified over the conditions below. The benches drive the input
+through 1 kOhm a side around vcm and load each output with 2 pF.
+
+==================== ===================== ======================================
+Quantity             Range                 Note
+==================== ===================== ======================================
+Supply vdd           1.08 to 1.32 V        one supply
+Temperature          -40 to 85 C
+Process corners      tt, ss, ff            passives follow at wcs and bcs
+Tuning voltage       0.55 V to vdd - 0.05 V set by the tuning loop
+Input common mode    vcm
+Output load          2 pF a side           next stage
+Tester clock         20 MHz                test mode only
+==================== ===================== ======================================
+
+The sign-off corners are listed below.
+
+======= ======= ====== =========== ===============
+Corner  Process vdd    Temperature res, cap, hbt
+======= ======= ====== =========== ===============
+tt      tt      1.20 V 27 C        typical
+ss_cold ss      1.08 V -40 C       wcs
+ss_hot  ss      1.08 V 85 C        wcs
+ff_cold ff      1.32 V -40 C       bcs
+ff_hot  ff      1.08 V 85 C        bcs
+======= ======= ====== =========== ===============
+
+4 Results
+=========
+
+The table gives the worst figure of each row at each corner, from the CI run
+(.ci/run on a clean clone of commit bc7df5d). Every filter row simulates the drawn gyrator's extracted netlist (capacitance
+only) with the other blocks from their schematics and the kit's estimated wire
+loads. The model rows come from the characterised model at the same corner,
+and the counter and flow rows from its RTL and routed layout, which no process
+corner bears on (a dash marks a corner where a row is not run). A figure in
+bold misses its limit, and signoff/pending gives its reason.
+
+.. corners begin
+
+===================  ===============  ====  =========  ==========  =========  =========  =========
+Row                  Limit            Unit  tt         ss_cold     ss_hot     ff_cold    ff_hot
+===================  ===============  ====  =========  ==========  =========  =========  =========
+edge                 0.96 to 1.04     MHz   1.003      1.001       1.008      0.9963     1.001
+stopband             at least 18      dB    22.83      23.02       23.02      22.67      22.66
+noise                at most 250      uV    125.2      98.95       127.6      124.8      150.9
+noise_stretch        at most 180      uV    125.2      98.95       127.6      124.8      150.9
+hd3                  at most -38      dBc   -47.84     -43.11      -45.76     -52.73     -49.41
+hd3_stretch          at most -45      dBc   -47.84     **-43.11**  -45.76     -52.73     -49.41
+cm_phase_margin      at least 55      deg   86.45      86.77       87.66      84.87      86.34
+testmode_start       at most 20       us    8.773      9.519       8.89       9.372      11.19
+testmode_edge        at most 3        %     0.21       0.117       0.24       0.102      0.428
+power                at most 1.2      mW    0.6674     -           -          -          -
+function_tt_pass     -1 to 1          dB    -0.21      -           -          -          -
+function_tt_reject   at least 18      dB    23.02      -           -          -          -
+function_pass        -1 to 1          dB    -0.21      -0.107      -0.096     -0.434     -0.161
+function_reject      at least 18      dB    23.02      23.26       23.31      22.8       22.83
+loop_phase_margin    at least 55      deg   62.55      62.34       68.66      57.67      64.75
+startup              at most 10       us    1.063      1.127       1.597      0.952      1.417
+model_edge           at most 2        %     0.04231    0.006483    0.01945    0.02364    0.05785
+counter_bench        at most 0              0          -           -          -          -
+counter_reset        at most 0              0          -           -          -          -
+flow_slack           at least 0       ns    0.1506     -           -          -          -
+flow_routing         at most 0              0          -           -          -          -
+cm_dip_recovery      at most 10       us    -          0.014       -          0          -
+follower_headroom    at least 50      mV    376.4      437.3       347.6      401.2      283.8
+xtest_headroom       at least 50      mV    342.3      429.2       308        373.8      218
+testmode_amplitude   30 to 120        mV    61.31      47.85       57.94      68.15      71.28
+testmode_growth      at least 110000  1/s   2.937e+05  2.82e+05    3.363e+05  2.645e+05  2.381e+05
+testmode_hysteresis  0 to 0.2               0.1381     0.1506      0.1105     0.1311     0.0978
+model_edge_window    0.96 to 1.04     MHz   1.002      1.001       1.009      0.9966     0.9999
+testmode_count       -1 to 1                0.203      0.252       0.286      0.154      0.31
+rppd_noise           0.9 to 1.1             1          1           1          1          1
+rhigh_noise          0.9 to 1.1             1.002      1.003       1.002      1.002      1.001
+===================  ===============  ====  =========  ==========  =========  =========  =========
+
+.. corners end
+
+The mismatch rows use fixed-seed samples at the typical corner in the same
+run. Over 8 samples the edge lies between 0.967 and 1.031 MHz (edge_mismatch), and over 4 samples the test mode starts within 7.3 to 11.5 us (testmode_mismatch).
+
+The curves below come from the same run (make plots). The frequency response
+at the five corners is drawn against the ideal ladder of the design values,
+with the stopband limit and the edge window in grey.
+
+.. image:: response.png
+
+The input-referred noise density of the differential input is drawn at the
+five corners (noise bench, .noise of the whole filter).
+
+.. image:: noise.png
+
+5 Model
+=======
+
+The model (tatune/model.py) holds the ladder's three state equations with
+each cell's transconductance on each output, excess phase as a first-order lag,
+output conductance, cubic coefficient, current limit and noise density, and
+the buffer's measured response. The model bench fills it at its corner and
+tuning from block benches of every cell, the drawn gyrator as a three-port in
+normal and test mode, and the loads of each node, each block held at the
+common mode of the node that it drives. The table compares the model with the
+filter's own benches at the same corner and tuning (model bench, the CI run).
+
+The table gives the model and the filter at each corner.
+
+=======  ==============  ===============  =======  =======================  ======================  ======
+Corner   Model edge MHz  Filter edge MHz  Error %  Noise uV model / filter  HD3 dBc model / filter  Ratio
+=======  ==============  ===============  =======  =======================  ======================  ======
+tt       1.0021          1.0025           0.042    119.9 / 125.2            -47.2 / -47.8           1.0422
+ss_cold  1.0007          1.0008           0.006    94.3 / 98.9              -42.7 / -43.1           1.0432
+ss_hot   1.0086          1.0084           0.019    121.5 / 127.6            -46.0 / -45.8           1.0510
+ff_cold  0.9966          0.9963           0.024    120.3 / 124.8            -48.1 / -52.7           1.0352
+ff_hot   0.9999          1.0005           0.058    145.0 / 150.9            -49.8 / -49.4           1.0417
+=======  ==============  ===============  =======  =======================  ======================  ======
+
+The model's HD3 at ff_cold is 4.6 dB worse than the transistors'. The other
+corners agree within 0.7 dB. The model's noise reads 4 to 6 uV low, because it
+leaves out the buffer's and the common-mode amplifiers' noise.
+
+Two-tone intermodulation and a long output spectrum run on the model alone,
+because they are too long for CI. The table comes from the spectra bench of
+records/tatune.toml (signoff sim at each corner, as make spectra runs it), run
+at three corners before the last change of the tuning search, whose result
+moves by less than its 0.1% tolerance. Each
+tone is 50 mVpp for the two-tone products, and the long record is 1024 periods
+of a 100 mVpp tone at 200 kHz.
+
+======= ============== ============== ================= ===================
+Corner  IM3 400/500    IM3 900/950    Worst spur (HD3)  Noise floor at
+        kHz (dBc)      kHz (dBc)      at 600 kHz (dBc)  100 kHz (dBc/bin)
+======= ============== ============== ================= ===================
+tt      -48.2          -31.5          -47.2             -85.6
+ss_cold -43.7          -26.7          -42.7             -87.7
+ff_hot  -50.8          -34.2          -49.8             -83.9
+======= ============== ============== ================= ===================
+
+The pair near the edge gives the larger products, since the nodes swing most
+there (the inductor current peaks at 1.8 times the input near 900 kHz).
+
+6 Test mode and counter
+=======================
+
+With test asserted the terminations are steered off the resonance, xtest
+makes the ladder oscillate, and the slicer drives osc. The tester applies a
+10 mV differential input step, waits at least 20 us, and gives start a rising
+edge. The counter counts the rising edges of osc over window clock cycles, and
+done then holds the count and the pass flag until the next start. The edge is
+the oscillation frequency times the model's ratio of f3dB over fosc, so the
+limits for a window of N cycles at 20 MHz are N / 20e6 times 0.96 MHz and
+1.04 MHz over that ratio.
+
+The table gives the test mode at each corner (testmode bench, the CI run). The
+ratio comes from the model characterised in the same bench at that corner, and
+the counter runs under d_cosim in Icarus on the transistor slicer's output
+with a 20 MHz clock from a 50 Ohm source, over a window of 600 cycles.
+
+The table gives the figures at each corner.
+
+=======  ========  ========  ======  ============  ========  ==============  =====  ===========
+Corner   Edge MHz  fosc kHz  Ratio   Edge error %  Start us  Amplitude mVpp  Count  Count error
+=======  ========  ========  ======  ============  ========  ==============  =====  ===========
+tt       1.0025    959.9     1.0422  0.21          8.8       61.3            29     +0.20
+ss_cold  1.0008    958.3     1.0432  0.12          9.5       47.9            29     +0.25
+ss_hot   1.0084    957.1     1.0510  0.24          8.9       57.9            29     +0.29
+ff_cold  0.9963    961.5     1.0352  0.10          9.4       68.2            29     +0.15
+ff_hot   1.0005    956.3     1.0417  0.43          11.2      71.3            29     +0.31
+=======  ========  ========  ======  ============  ========  ==============  =====  ===========
+
+The test-mode start is drawn below at the typical corner.
+
+.. image:: testmode.png
+
+The counter's self-checking testbench (counter bench) drives osc at the
+frequencies that the model predicts for an edge at 0.96, 1.00 and 1.04 MHz and
+outside that window, with the slicer's duty cycle and seeded jitter. It
+compares each count with the window times that frequency to within one count,
+and checks done, pass at and beside both limits, a window of 0 and 1, a start
+held high and a start pulsed while busy. In the CI run it ran 12 cases with 0 failures and a worst count error of 0.84 counts, and the reset test found 0 unknown outputs over 993 clock edges after reset. A no-corner bench gets no corner's transistor models, so it covers the edge window that every corner's tuned edge must fall in, and the count on the transistor slicer at each corner is the testmode bench's (table above).
+
+7 Layout
+========
+
+The gyrator (xg1, xg3, the common-mode amplifier of nl and CL) is drawn in
+Magic with the triode devices and followers of xg1 and xg3 in a common-centroid
+pattern and CL as an array of cap_cmim units. Its extracted netlist (capacitance only) is simulated in every filter bench. In the CI run the drawn block is DRC clean and matches its schematic, and its inductance at 1 MHz is 4.33 to 5.28 mH with a Q of 40 to 105 over the corners (gyrator bench on the extraction). It covers 44,223 um2. make rules measures no LU.b and no wide-metal spacing violation on its GDS.
+
+.. image:: gyrator.png
+
+The counter goes through the kit's stock OpenROAD flow (make flow), timed one
+corner at a time at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+with a 5% derate. In the CI run the routed counter has 0 routing violations, 420 cells and a core of 11,583 um2. The worst slack is 0.151 ns (hold at the fast corner); setup slack is 28.1 ns slow and 29.1 ns fast, and hold slack 0.428 ns slow. The picture is the flow's own from the CI run,
+drawn small by make plots.
+
+.. image:: counter.png
+
+8 Limits not met
+================
+
+The rows and parts below are not met in the CI run and stay in
+signoff/pending.
+
+======================= ==========================================================
+Item                    Figure and reason
+======================= ==========================================================
+hd3_stretch             -43.1 dBc at ss_cold against the stretch row's -45 dBc
+                        (the binding -38 dBc is met). The mirror masters sit
+                        25 mV above saturation under a 25 mV swing.
+edge_mismatch_sigma     the edge row holds over 8 samples (0.967 to 1.031 MHz),
+                        but its sigma of 2.0% misses the plan's 0.8%. The triode
+                        pair's threshold over its 0.17 V overdrive sets most of
+                        it (design failures, section 17, three attempts).
+excess_phase            0.55 to 1.27 degrees a cell at 1 MHz against the plan's
+                        0.5 degree. The model carries it, so the test-mode ratio
+                        and the edge follow.
+slicer_input            the slicer compares n3p with n1p, so the common-mode
+                        difference of n3 and n1 moves its threshold by up to
+                        10.6 mV over mismatch.
+gyrator_bench_bias      the gyrator's own bench takes its bias lines from an
+                        operating point typed into its configuration.
+gyrator lu_b and        the project's rule measure reads the drawn GDS, and
+wide_space              signoff takes no such command bench in an analog
+                        configuration (a tool item). make rules measures 0
+                        violations of each in make test.
+ci_time                 CI took 35 min 32 s on 8 cores against its aim of 30.
+                        The testmode bench, with the counter's clock under d_cosim,
+                        runs at 5 corners and 4 mismatch samples and sets the length.
+======================= ==========================================================

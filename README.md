@@ -77,36 +77,38 @@ signoff/gyrator.toml.
 <!-- results begin -->
 | Row | Limit | Unit | Typical | Worst | At | Status |
 |---|---|---|---|---|---|---|
-| edge | 0.96 to 1.04 | MHz | 1.00255 | 1.00801 | ss_hot | met |
+| edge | 0.96 to 1.04 | MHz | 1.00254 | 1.00842 | ss_hot | met |
 | stopband | at least 18 | dB | 22.826 | 22.664 | ff_hot | met |
-| noise | at most 250 | uV | 125.2 | 150.91 | ff_hot | met |
-| noise_stretch | at most 180 | uV | 125.2 | 150.91 | ff_hot | met (stretch) |
+| noise | at most 250 | uV | 125.2 | 150.89 | ff_hot | met |
+| noise_stretch | at most 180 | uV | 125.2 | 150.89 | ff_hot | met (stretch) |
 | hd3 | at most -38 | dBc | -47.84 | -43.11 | ss_cold | met |
 | hd3_stretch | at most -45 | dBc | -47.84 | -43.11 | ss_cold | missed (stretch) |
 | cm_phase_margin | at least 55 | deg | 86.45 | 84.87 | ff_cold | met |
-| testmode_start | at most 20 | us | 8.776 | 11.207 | ff_hot | met |
-| testmode_edge | at most 3 | % | 2.45 | 3.295 | ss_hot | missed |
+| testmode_start | at most 20 | us | 8.773 | 11.188 | ff_hot | met |
+| testmode_edge | at most 3 | % | 0.21 | 0.428 | ff_hot | met |
 | power | at most 1.2 | mW | 0.6674 | 0.6674 | tt | met |
 | function_tt_pass | -1 to 1 | dB | -0.21 | -0.21 | tt | met |
 | function_tt_reject | at least 18 | dB | 23.021 | 23.021 | tt | met |
 | function_pass | -1 to 1 | dB | -0.21 | -0.434 | ff_cold | met |
-| function_reject | at least 18 | dB | 23.021 | 22.799 | ff_cold | met |
+| function_reject | at least 18 | dB | 23.021 | 22.8 | ff_cold | met |
 | loop_phase_margin | at least 55 | deg | 62.55 | 57.67 | ff_cold | met |
 | startup | at most 10 | us | 1.063 | 1.597 | ss_hot | met |
-| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96747 | tt sample 8 | met |
-| testmode_mismatch | at most 20 | us |  | 11.538 | tt sample 2 | met |
+| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96697 | tt sample 8 | met |
+| testmode_mismatch | at most 20 | us |  | 11.506 | tt sample 2 | met |
 | offset | none | mV | | | | printed only, no limit |
-| model_edge | at most 2 | % | | | | not measured; no figure at tt (no log), ss_cold (no log), ss_hot (no log), ff_cold (no log), ff_hot (no log) |
-| counter_bench | at most 0 |  | | | | not measured; no figure at tt (no log) |
-| counter_reset | at most 0 |  | | | | not measured; no figure at tt (no log) |
-| flow_slack | at least 0 | ns | | | | not measured; no figure at tt (no log) |
-| flow_routing | at most 0 |  | | | | not measured; no figure at tt (no log) |
+| model_edge | at most 2 | % | 0.0423092 | 0.0578493 | ff_hot | met |
+| counter_bench | at most 0 |  | 0 | 0 | tt | met |
+| counter_reset | at most 0 |  | 0 | 0 | tt | met |
+| flow_slack | at least 0 | ns | 0.1506 | 0.1506 | tt | met |
+| flow_routing | at most 0 |  | 0 | 0 | tt | met |
 | cm_dip_recovery | at most 10 | us |  | 0.014 | ss_cold | met |
 | follower_headroom | at least 50 | mV | 376.4 | 283.8 | ff_hot | met |
 | xtest_headroom | at least 50 | mV | 342.3 | 218 | ff_hot | met |
-| testmode_amplitude | 30 to 120 | mV | 61.15 | 47.9 | ss_cold | met |
+| testmode_amplitude | 30 to 120 | mV | 61.31 | 47.85 | ss_cold | met |
 | testmode_growth | at least 110000 | 1/s | 293700 | 238100 | ff_hot | met |
-| testmode_hysteresis | 0 to 0.2 |  | 0.1385 | 0.1504 | ss_cold | met |
+| testmode_hysteresis | 0 to 0.2 |  | 0.1381 | 0.1506 | ss_cold | met |
+| model_edge_window | 0.96 to 1.04 | MHz | 1.00212 | 1.00861 | ss_hot | met |
+| testmode_count | -1 to 1 |  | 0.203 | 0.31 | ff_hot | met |
 | rppd_noise | 0.9 to 1.1 |  | 1 | 1.00001 | ss_cold | met |
 | rhigh_noise | 0.9 to 1.1 |  | 1.0018 | 1.00337 | ss_cold | met |
 <!-- results end -->
