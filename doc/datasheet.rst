@@ -47,18 +47,17 @@ Gm-C elements" (its headings are in Swedish and cited here in translation).
 
 The analog top level (netlist/tatune.spice) has the pins below.
 
-========== ========= ============================================================
-Pin        Direction Function
-========== ========= ============================================================
-vinp, vinn in        differential input, common mode at vcm
-voutp,     out       buffered output, drives 2 pF on each side
-voutn
-vtune      in        tuning voltage, 0.55 V to vdd - 0.05 V
-test       in        logic 1 selects test mode
-osc        out       slicer output in test mode, 0 in normal mode
-vcm        out       common-mode level for the driving stage (gates only)
-vdd, vss   supply    1.08 to 1.32 V
-========== ========= ============================================================
+============ ========= ====================================================
+Pin          Direction Function
+============ ========= ====================================================
+vinp, vinn   in        differential input, common mode at vcm
+voutp, voutn out       buffered output, drives 2 pF on each side
+vtune        in        tuning voltage, 0.55 V to vdd - 0.05 V
+test         in        logic 1 selects test mode
+osc          out       slicer output in test mode, 0 in normal mode
+vcm          out       common-mode level for the driving stage (gates only)
+vdd, vss     supply    1.08 to 1.32 V
+============ ========= ====================================================
 
 The counter (rtl/tatune_counter.sv) has the ports below. Every port is
 synchronous to clk except rst_n and osc.
@@ -84,17 +83,17 @@ pass        out       1      done and limit_lo <= count <= limit_hi
 The filter is specified over the conditions below. The benches drive the input
 through 1 kOhm a side around vcm and load each output with 2 pF.
 
-==================== ===================== ======================================
-Quantity             Range                 Note
-==================== ===================== ======================================
-Supply vdd           1.08 to 1.32 V        one supply
-Temperature          -40 to 85 C
-Process corners      tt, ss, ff            passives follow at wcs and bcs
-Tuning voltage       0.55 V to vdd - 0.05 V set by the tuning loop
-Input common mode    vcm
-Output load          2 pF a side           next stage
-Tester clock         20 MHz                test mode only
-==================== ===================== ======================================
+================= ====================== ==============================
+Quantity          Range                  Note
+================= ====================== ==============================
+Supply vdd        1.08 to 1.32 V         one supply
+Temperature       -40 to 85 C
+Process corners   tt, ss, ff             passives follow at wcs and bcs
+Tuning voltage    0.55 V to vdd - 0.05 V set by the tuning loop
+Input common mode vcm
+Output load       2 pF a side            next stage
+Tester clock      20 MHz                 test mode only
+================= ====================== ==============================
 
 The sign-off corners are listed below.
 
