@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -135,6 +136,26 @@ def hd3(run):
     data = run.traces("hd3.raw", ["v(voutp)", "v(voutn)"])
     out = differential(data, "v(voutp)", "v(voutn)")
     print(f"hd3_dbc = {measure.hd3_dbc(data['time'], out, 200e3, 20e-6, 4):.2f}")
+
+
+TONE_LOW   = 900e3
+TONE_HIGH  = 950e3
+TONE_START = 10e-6
+
+
+def twotone(run):
+    vtune = run.tune()
+    run.simulate("twotone", {"vtune": vtune})
+    data = run.traces("twotone.raw", ["v(voutp)", "v(voutn)"])
+    out = differential(data, "v(voutp)", "v(voutn)")
+    products = measure.intermodulation(data["time"], out, TONE_LOW, TONE_HIGH, TONE_START)
+    print(f"tone_low_mv = {products.tone_low * 1e3:.3f}")
+    print(f"tone_high_mv = {products.tone_high * 1e3:.3f}")
+    print(f"im3_low_mv = {products.product_low * 1e3:.4f}")
+    print(f"im3_high_mv = {products.product_high * 1e3:.4f}")
+    print(f"im3_low_dbc = {products.low_dbc:.2f}")
+    print(f"im3_high_dbc = {products.high_dbc:.2f}")
+    print(f"im3_dbc = {products.worst_dbc:.2f}")
 
 
 def function(run):
@@ -558,6 +579,259 @@ def headroom(run):
     print(f"follower_count = {len(margins)}")
     print(f"follower_margin_mv = {margin * 1e3:.1f}")
 
+    mirror_swing(run, vtune, text)
+
+
+# ------------------------------------------------------------------
+# Mirror headroom with signal
+# ------------------------------------------------------------------
+# Every MOS of the ladder's transconductors must stay saturated over the
+# swing, except triode pairs, diodes, test switches and dummies. Devices are
+# told apart by their nets, so the check follows the cells through redesign.
+
+MOS_MODEL       = re.compile(r"^sg13_(?:lv|hv)_[np]mos$")
+COMPLEMENT_NAME = re.compile(r"(?:^|_)testb$")
+LADDER          = "ladder"
+TRANSCONDUCTORS = ("gm_cell", "gm_return", "gm_term")
+TUNE_NET        = "vtune"
+TEST_NET        = "test"
+SWING_HZ        = 900e3
+SWING_PEAK      = 0.05
+SWING_SETTLE    = 10e-6
+SWING_CYCLES    = 9
+SWING_STEP      = 10e-9
+
+# The margins settle within 0.1 mV 5 us after the input starts, so nine
+# cycles from 10 us are read. A 10 ns step puts 111 points on a cycle.
+
+
+class Subcircuit(NamedTuple):
+    ports: list
+    lines: list
+
+
+class Mos(NamedTuple):
+    path: str
+    model: str
+    cell: object
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+def subcircuits(text):
+    """Subcircuit name to its ports and its (instance, subcircuit or model, nets) lines."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line[0] == "*":
+            continue
+        if line[0] == "+" and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    table, current = {}, None
+    for line in joined:
+        words = [word.lower() for word in line.split()]
+        if SUBCKT.match(line):
+            nets = [word for word in words[2:] if "=" not in word and word != "params:"]
+            current = table.setdefault(words[1], Subcircuit(nets, []))
+        elif ENDS.match(line):
+            current = None
+        elif current is not None and words[0][0] == "x":
+            nets = [word for word in words[1:] if "=" not in word]
+            current.lines.append((words[0], nets[-1], nets[:-1]))
+    return table
+
+
+def flat_owners(flat, schematic, cells=()):
+    """Instances of SCHEMATIC that hold each MOS of its flat extraction FLAT.
+
+    Magic names a net inside an instance with the instance's name and an
+    underscore, and a net it cannot name net_*. Such unnamed nets join their
+    devices into groups, and a group belongs to the instances that every one
+    of its named nets reaches in the schematic. An instance can hold devices
+    if it is of one of CELLS or lends its name to a net.
+    """
+    devices = [(name, nets) for name, model, nets in flat.lines if MOS_MODEL.match(model) and len(nets) == 4]
+    every_net = {net for _, nets in devices for net in nets}
+    candidates = [name for name, child, _ in schematic.lines
+                  if child in cells or any(net.startswith(f"{name}_") for net in every_net)]
+    known = set(schematic.ports) | {net for _, _, nets in schematic.lines for net in nets}
+
+    def owners(net):
+        for name in candidates:
+            if net.startswith(f"{name}_"):
+                return {name}
+        if net in known:
+            reached = {name for name, _, nets in schematic.lines if name in candidates and net in nets}
+            return reached or None
+        return None
+
+    group = list(range(len(devices)))
+
+    def root(k):
+        while group[k] != k:
+            group[k] = group[group[k]]
+            k = group[k]
+        return k
+
+    unnamed = {}
+    for k, (_, nets) in enumerate(devices):
+        for net in nets[:3]:
+            if owners(net) is None:
+                if net in unnamed:
+                    group[root(k)] = root(unnamed[net])
+                else:
+                    unnamed[net] = k
+
+    shared = {}
+    for k, (_, nets) in enumerate(devices):
+        for net in nets[:3]:
+            reached = owners(net)
+            if reached is not None:
+                shared[root(k)] = shared.get(root(k), reached) & reached
+    return {name: shared.get(root(k), set()) for k, (name, _) in enumerate(devices)}
+
+
+def mos_devices(text, schematic="", top="tuned", prefix="x1"):
+    """Every MOS below the ladder, nets named from TOP, with the transconductor cell that holds it.
+
+    The cell is "" outside the transconductors and None where a flat
+    extraction leaves it unclear.
+    """
+    table = subcircuits(text)
+    reference = subcircuits(schematic)
+    if top not in table:
+        raise BenchError(f"no subcircuit {top} in the netlists")
+    found = []
+
+    def walk(cell, path, nets, owner, inside):
+        subcircuit = table[cell]
+
+        def named(net):
+            return nets.get(net, net if net == "0" else f"{path}.{net}")
+
+        # a flat extraction of a block that holds transconductors in its schematic
+        flat = {}
+        if inside and not owner and cell in reference:
+            cells = {name: child for name, child, _ in reference[cell].lines}
+            if any(child in TRANSCONDUCTORS for child in cells.values()):
+                owners = flat_owners(subcircuit, reference[cell], set(table) | set(TRANSCONDUCTORS))
+                for name, reached in owners.items():
+                    held = {cells[instance] for instance in reached}
+                    if held and not held & set(TRANSCONDUCTORS):
+                        flat[name] = ""
+                    else:
+                        flat[name] = held.pop() if len(held) == 1 else None
+
+        for name, child, terminals in subcircuit.lines:
+            if MOS_MODEL.match(child) and len(terminals) == 4:
+                if inside:
+                    holder = flat.get(name, "") if flat else owner
+                    found.append(Mos(f"{path}.{name}", child, holder, *map(named, terminals)))
+            elif child in table:
+                ports = table[child].ports
+                if len(ports) != len(terminals):
+                    raise BenchError(f"{path}.{name} has {len(terminals)} nets, {child} {len(ports)} ports")
+                below = dict(zip(ports, map(named, terminals)))
+                holder = child if child in TRANSCONDUCTORS else owner
+                walk(child, f"{path}.{name}", below, holder, inside or child == LADDER)
+
+    walk(top, prefix, {port: port for port in table[top].ports}, "", top == LADDER)
+    return found
+
+
+def complements(devices, test=TEST_NET):
+    """Nets that carry the inverse of TEST: an inverter's output, or a net named testb."""
+    ends = {"n": set(), "p": set()}
+    for device in devices:
+        if device.gate == test:
+            ends[device.model[-4]] |= {device.drain, device.source}
+    nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
+    return (ends["n"] & ends["p"]) | {net for net in nets if COMPLEMENT_NAME.search(net.rsplit(".", 1)[-1])}
+
+
+def mos_kind(device, inverse, tune=TUNE_NET, test=TEST_NET):
+    """dummy, triode, switch, diode or saturated, from the device's nets."""
+    if device.drain == device.gate == device.source == device.bulk:
+        return "dummy"
+    if device.gate == tune:
+        return "triode"
+    if device.gate == test or device.gate in inverse:
+        return "switch"
+
+    # an extraction may swap drain and source
+    if device.gate in (device.drain, device.source):
+        return "diode"
+    return "saturated"
+
+
+def saturated_devices(text, schematic=""):
+    """The MOS of the ladder's transconductors that must stay saturated."""
+    devices = mos_devices(text, schematic)
+    inverse = complements(devices)
+    chosen = []
+    for device in devices:
+        if device.cell == "" or mos_kind(device, inverse) != "saturated":
+            continue
+        if device.cell is None:
+            raise BenchError(f"{device.path}: the extraction does not show which cell holds this device")
+        chosen.append(device)
+    missing = [cell for cell in TRANSCONDUCTORS if not any(device.cell == cell for device in chosen)]
+    if missing:
+        raise BenchError(f"no saturated device found in {', '.join(missing)}")
+    return chosen
+
+
+def least_margins(margins):
+    """Least margin of each cell and overall, from (margin, time, device) entries."""
+    by_cell = {}
+    for entry in margins:
+        cell = entry[2].cell
+        if cell not in by_cell or entry[0] < by_cell[cell][0]:
+            by_cell[cell] = entry
+    if not by_cell:
+        raise BenchError("no margin to compare")
+    return by_cell, min(by_cell.values(), key=lambda entry: entry[0])
+
+
+def probe(device, quantity):
+    return f"@n.{device.path}.n{device.model}[{quantity}]"
+
+
+def mirror_swing(run, vtune, text):
+    devices = saturated_devices(text, (ROOT / "netlist" / "gyrator.spice").read_text())
+
+    # only the devices' own quantities are saved
+    record = SWING_SETTLE + SWING_CYCLES / SWING_HZ
+    control = [".control"]
+    control += [f"save {probe(device, 'vds')} {probe(device, 'vdss')}" for device in devices]
+    control += [f"tran {SWING_STEP:g} {record:g} 0 {SWING_STEP:g}", "write swing.raw", ".endc"]
+    (run.folder / "swing_probes.spice").write_text("\n".join(control) + "\n")
+
+    run.simulate("swing", {"vtune": vtune, "swing_peak": SWING_PEAK, "swing_hz": SWING_HZ})
+    names = [f"v({probe(device, quantity)})" for device in devices for quantity in ("vds", "vdss")]
+    data = run.traces("swing.raw", names)
+
+    # magnitudes, so that a PMOS or an extracted device with drain and source swapped reads the same
+    margins = []
+    for device in devices:
+        margin = np.abs(data[f"v({probe(device, 'vds')})"]) - np.abs(data[f"v({probe(device, 'vdss')})"])
+        least, when = measure.least_over_cycles(data["time"], margin, SWING_HZ, SWING_SETTLE)
+        margins.append((least, when, device))
+
+    by_cell, worst = least_margins(margins)
+    for cell in TRANSCONDUCTORS:
+        print(f"mirror_margin_{cell}_mv = {by_cell[cell][0] * 1e3:.1f}")
+    print(f"mirror_count = {len(devices)}")
+    print(f"mirror_margin_mv = {worst[0] * 1e3:.1f}")
+    least, when, device = worst
+    print(f"mirror worst: {device.path} ({device.cell}, {device.model}, drain {device.drain}, "
+          f"gate {device.gate}, source {device.source}) {least * 1e3:.1f} mV at {when * 1e6:.3f} us")
+
 
 # ------------------------------------------------------------------
 # Start-up and recovery
@@ -614,6 +888,7 @@ BENCHES = {
     "ac": ac,
     "noise": noise,
     "hd3": hd3,
+    "twotone": twotone,
     "function": function,
     "power": power,
     "testmode": testmode,

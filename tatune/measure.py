@@ -23,6 +23,7 @@ SETTLED_SHARE    = 0.2
 PERIOD_TOLERANCE = 0.005
 RESONANCE_BAND   = 0.1
 FIT_RESIDUAL     = 0.05
+CYCLE_HARMONICS  = 4
 
 
 class MeasureError(RuntimeError):
@@ -234,6 +235,54 @@ def hd3_dbc(t, v, f0, t_start, periods):
     if bins[3] == 0:
         raise MeasureError(f"third harmonic of {f0:.4g} Hz is exactly zero")
     return 20 * math.log10(abs(bins[3]) / fundamental)
+
+
+class Intermodulation(NamedTuple):
+    tone_low: float
+    tone_high: float
+    product_low: float
+    product_high: float
+    low_dbc: float
+    high_dbc: float
+    worst_dbc: float
+
+
+def intermodulation(t, v, f_low, f_high, t_start):
+    """Third-order products 2 f_low - f_high and 2 f_high - f_low against their nearer tone.
+
+    Amplitudes are peak values from one period of the tone spacing, whose
+    harmonics hold both tones and both products.
+    """
+    if not (np.isfinite(f_low) and np.isfinite(f_high) and 0 < f_low < f_high):
+        raise MeasureError(f"tones at {f_low:.4g} and {f_high:.4g} Hz are not two positive frequencies in order")
+    spacing = f_high - f_low
+    low_index = round(f_low / spacing)
+    if low_index < 2 or abs(low_index * spacing - f_low) > 1e-6 * f_low:
+        raise MeasureError(
+            f"{f_low:.4g} Hz is not a multiple of the spacing {spacing:.4g} Hz above it, "
+            "so no window holds whole periods of both tones and both products")
+
+    # every third-order product of the tones lies below the third harmonic of the upper tone
+    count = 3 * (low_index + 1)
+    bins, y = _spectrum(t, v, spacing, t_start, 1, count)
+    tone_low, tone_high = abs(bins[low_index]), abs(bins[low_index + 1])
+    product_low, product_high = abs(bins[low_index - 1]), abs(bins[low_index + 2])
+
+    alternating = np.mean((y - y.mean()) ** 2)
+    if min(tone_low, tone_high) == 0 or (tone_low ** 2 + tone_high ** 2) / 2 < 0.5 * alternating:
+        raise MeasureError(f"no two dominant tones at {f_low:.4g} and {f_high:.4g} Hz in the window")
+    if product_low == 0 or product_high == 0:
+        raise MeasureError("a third-order product is exactly zero")
+    low_dbc = 20 * math.log10(product_low / tone_low)
+    high_dbc = 20 * math.log10(product_high / tone_high)
+    return Intermodulation(float(tone_low), float(tone_high), float(product_low), float(product_high),
+                           low_dbc, high_dbc, max(low_dbc, high_dbc))
+
+
+def least_over_cycles(t, v, f, t_start):
+    """Least value and its time over every whole period of f from t_start, on 64 points a period."""
+    grid, y, _ = _uniform_window(t, v, f, t_start, None, CYCLE_HARMONICS)
+    return float(y.min()), float(grid[y.argmin()])
 
 
 # ------------------------------------------------------------------
