@@ -161,7 +161,13 @@ rhigh_noise          0.9 to 1.1             1.002      1.003       1.002      1.
 The mismatch rows use fixed-seed samples at the typical corner in the same
 run. Over 8 samples the edge lies between 0.967 and 1.031 MHz (edge_mismatch), and over 4 samples the test mode starts within 7.3 to 11.5 us (testmode_mismatch).
 
-The curves below come from the same run (make plots). The frequency response
+.. offset begin
+
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of -1.67 mV and a 3 sigma of 23.92 mV, with samples from -11.41 to 11.07 mV (signoff sim of the offset bench at tt on this tree, schematic cells with the extracted gyrator).
+
+.. offset end
+
+The curves below come from the CI run (make plots). The frequency response
 at the five corners is drawn against the ideal ladder of the design values,
 with the stopband limit and the edge window in grey.
 
@@ -171,6 +177,37 @@ The input-referred noise density of the differential input is drawn at the
 five corners (noise bench, .noise of the whole filter).
 
 .. image:: noise.png
+
+4.1 I/Q match
+-------------
+
+The two channels of an I/Q pair share the tuning voltage, so they differ by
+their ladders' mismatch alone. Consecutive mismatch samples at tt (1 and 2,
+3 and 4, 5 and 6, 7 and 8) stand for the two channels of one die. Each
+sample also tunes its own replica, so a pair's difference also holds the
+mismatch between the two replicas, which one shared tuner would remove. The
+sigma of the edge difference is taken about zero, because the two channels
+are alike. The gain and phase come from the ac bench's response at 500 kHz
+and 900 kHz, and the image rejection that a gain ratio g and a phase
+difference phi allow is
+IRR = 10 log10((1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)).
+
+.. iq begin
+
+The table gives each pair of samples at tt, first sample minus second, from the signoff sim of the ac bench at tt on this tree, schematic cells with the extracted gyrator.
+
+====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
+Pair  Samples  Edge %  Gain dB 500 kHz  Phase deg 500 kHz  IRR dB 500 kHz  Gain dB 900 kHz  Phase deg 900 kHz  IRR dB 900 kHz
+====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
+1     1 - 2    +2.841  -0.1959          +2.093             33.4            +0.1173          +7.530             23.6
+2     3 - 4    +2.290  -0.2985          +1.308             33.7            +0.0268          +4.879             27.4
+3     5 - 6    +1.168  -0.5135          +1.129             30.1            -0.4106          +4.020             27.5
+4     7 - 8    +5.057  +0.0465          +2.841             32.1            +0.7659          +10.465            19.9
+====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
+
+Over the 4 pairs the edge difference has a sigma of 3.172% about zero, and the least image rejection is 19.9 dB (pair 4 at 900 kHz).
+
+.. iq end
 
 5 Model
 =======
@@ -265,7 +302,8 @@ held high and a start pulsed while busy. In the CI run it ran 12 cases with 0 fa
 
 The gyrator (xg1, xg3, the common-mode amplifier of nl and CL) is drawn in
 Magic with the triode devices and followers of xg1 and xg3 in a common-centroid
-pattern and CL as an array of cap_cmim units. Its extracted netlist (capacitance only) is simulated in every filter bench. In the CI run the drawn block is DRC clean and matches its schematic, and its inductance at 1 MHz is 4.33 to 5.28 mH with a Q of 40 to 105 over the corners (gyrator bench on the extraction). It covers 44,223 um2. make rules measures no LU.b and no wide-metal spacing violation on its GDS.
+pattern and CL as an array of cap_cmim units. Its extracted netlist (capacitance only) is simulated in every filter bench. In the CI run the drawn block is DRC clean and matches its schematic, and its inductance at 1 MHz is 4.33 to 5.28 mH with a Q of 40 to 105 over the corners (gyrator bench on the extraction). It covers 44,223 um2. The DRC of signoff runs the kit's KLayout deck,
+which holds the latch-up rule LU.b and the wide-metal spacing rules.
 
 .. image:: gyrator.png
 
@@ -300,11 +338,18 @@ slicer_input            the slicer compares n3p with n1p, so the common-mode
                         10.6 mV over mismatch.
 gyrator_bench_bias      the gyrator's own bench takes its bias lines from an
                         operating point typed into its configuration.
-gyrator lu_b and        the project's rule measure reads the drawn GDS, and
-wide_space              signoff takes no such command bench in an analog
-                        configuration (a tool item). make rules measures 0
-                        violations of each in make test.
+edge_sigma              the edge's sigma over mean is 2.04% over the 8 samples
+                        at tt against 0.8%, from the same cause as
+                        edge_mismatch_sigma.
+edge_sigma_ff_cold      the edge's sigma over mean is 3.88% over the 8 samples
+                        at ff_cold against 1.0%. The tuned triode overdrive is
+                        lowest there, so the same threshold mismatch spreads the
+                        edge most.
+edge_mismatch_ff_cold   3 of the 8 samples at ff_cold lie outside 0.96 to
+                        1.04 MHz (0.934, 1.051 and 1.053 MHz).
 ci_time                 CI took 35 min 32 s on 8 cores against its aim of 30.
                         The testmode bench, with the counter's clock under d_cosim,
                         runs at 5 corners and 4 mismatch samples and sets the length.
+                        Its record was then cut from 122 us to 60 us, which takes
+                        about 3.5 min off each run, and CI has not been timed since.
 ======================= ==========================================================

@@ -104,6 +104,9 @@ def differential(data, positive, negative):
 # Benches
 # ------------------------------------------------------------------
 
+MATCH_POINTS = (("500k", 500e3), ("900k", 900e3))
+
+
 def ac(run):
     vtune = run.tune()
     run.simulate("ac", {"vtune": vtune})
@@ -113,6 +116,12 @@ def ac(run):
     print(f"f3db_mhz = {edge / 1e6:.5f}")
     print(f"stop_atten_db = {measure.stopband_attenuation(data['frequency'], response):.3f}")
     print(f"dc_gain_db = {20 * np.log10(abs(response[0])):.3f}")
+
+    # points for the I/Q match of two channels
+    for label, frequency in MATCH_POINTS:
+        point = measure.response_at(data["frequency"], response, frequency)
+        print(f"gain_{label}_db = {point.gain_db:.4f}")
+        print(f"phase_{label}_deg = {point.phase_deg:.4f}")
 
 
 def printed(run, deck, params, names):
@@ -226,11 +235,16 @@ def testmode(run):
 # Under mismatch the test pin's own edge rings the resonance above half of
 # xtest's clip point, so the initial growth comes from the linearised test
 # mode rather than from a small-step transient.
+#
+# The record ends at 60 us so that its last fifth, where the amplitude,
+# period and trip levels are read, starts after the counter's clock stops
+# (45.1 us). At ff_hot, the slowest start, the envelope is within 0.2% of
+# its final swing by 28 us.
 
 TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
 TESTMODE_STEP   = 2e-6
 TESTMODE_LEVEL  = 10e-3
-TESTMODE_RECORD = 122e-6
+TESTMODE_RECORD = 60e-6
 TEST_ASSERTED   = 0.5e-6
 RESONANCE_LOW   = 0.6e6
 RESONANCE_HIGH  = 1.4e6

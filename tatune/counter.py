@@ -317,10 +317,16 @@ def cosim_setup(folder, vdd, ratio=None):
     lo, hi = count_limits(COSIM_WINDOW, ratio or model_ratio())
     compile_sv(folder, folder / "counter_cosim.vvp", "counter_cosim", [WRAPPER, RTL],
                {"WINDOW": COSIM_WINDOW, "LIMIT_LO": lo, "LIMIT_HI": hi})
+    first, cycles = cosim_clock()
+    (folder / COSIM_CLOCK).write_text(clock_source(vdd, first, cycles))
+    return {"counter_start": COSIM_START, "clock_period": 1 / CLOCK_HZ}
+
+
+def cosim_clock():
+    """Time of the clock's first period and its number of periods."""
     period = 1 / CLOCK_HZ
     first = math.floor(COSIM_START / period) - COSIM_MARGIN
-    (folder / COSIM_CLOCK).write_text(clock_source(vdd, first * period, COSIM_WINDOW + 2 * COSIM_MARGIN + 2))
-    return {"counter_start": COSIM_START, "clock_period": period}
+    return first * period, COSIM_WINDOW + 2 * COSIM_MARGIN + 2
 
 
 def cosim_window():

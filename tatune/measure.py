@@ -40,6 +40,11 @@ class PeriodSettling(NamedTuple):
     period: float
 
 
+class ResponsePoint(NamedTuple):
+    gain_db: float
+    phase_deg: float
+
+
 # ------------------------------------------------------------------
 # Input checks
 # ------------------------------------------------------------------
@@ -152,6 +157,26 @@ def stopband_attenuation(freq, h, f_lo=2e6, f_hi=20e6):
 
     band = np.concatenate(([_log_interpolate(f, db, f_lo)], db[inside], [_log_interpolate(f, db, f_hi)]))
     return float(-band.max())
+
+
+def response_at(freq, h, target):
+    """Gain in dB and phase in degrees of h at target, interpolated in log frequency.
+
+    The phase is unwrapped from the first point of the sweep, so a lowpass
+    reads past -180 degrees rather than folding back.
+    """
+    f = _sweep(freq, "frequency")
+    if f[0] <= 0:
+        raise MeasureError("frequency must be positive")
+    if not (np.isfinite(target) and f[0] <= target <= f[-1]):
+        raise MeasureError(f"{target:.4g} Hz lies outside the sweep {f[0]:.4g} to {f[-1]:.4g} Hz")
+    h = _samples(h, f, "response").astype(complex)
+    magnitude = np.abs(h)
+    if np.any(magnitude == 0):
+        raise MeasureError("response is exactly zero at some frequency")
+    gain = _log_interpolate(f, 20 * np.log10(magnitude), target)
+    phase = _log_interpolate(f, np.degrees(np.unwrap(np.angle(h))), target)
+    return ResponsePoint(gain, phase)
 
 
 # ------------------------------------------------------------------

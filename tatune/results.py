@@ -1,11 +1,14 @@
 # ------------------------------------------------------------------
-# results.py  Results table of the README from a signoff run
+# results.py  Results of the README and datasheet from a signoff run
 # ------------------------------------------------------------------
 import csv
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 from .corners import worst
 
@@ -13,6 +16,9 @@ BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
 RST_BEGIN = ".. corners begin"
 RST_END = ".. corners end"
+OFFSET_MARKERS = {".md": ("<!-- offset begin -->", "<!-- offset end -->"),
+                  ".rst": (".. offset begin", ".. offset end")}
+IQ_MARKERS = (".. iq begin", ".. iq end")
 LOGS = ("command.log", "run.log")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -116,8 +122,11 @@ def table(specs, values, folder=None, corners=()):
     for spec in specs:
         name, unit = spec["name"], spec.get("unit", "")
         sampled = bool(spec.get("samples"))
-        found = {where: value for where, value in values.get(name, {}).items()
-                 if ("sample" in where) == sampled and "sigma" not in where}
+        if spec.get("statistic"):
+            found = {where: value for where, value in values.get(name, {}).items() if spec["statistic"] in where}
+        else:
+            found = {where: value for where, value in values.get(name, {}).items()
+                     if ("sample" in where) == sampled and "sigma" not in where}
         bounded = "min" in spec or "max" in spec
         missing = {}
         if not found and bounded and not sampled and folder is not None:
@@ -201,13 +210,163 @@ def render(limits, config, values_path, readme):
     return re.sub(re.escape(BEGIN) + r".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
 
 
+# ------------------------------------------------------------------
+# Mismatch samples of a run
+# ------------------------------------------------------------------
+
+RUN = "signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator"
+OFFSET_ROW = "offset"
+IQ_ROW = "edge_mismatch"
+IQ_FIGURES = ("f3db_mhz", "gain_500k_db", "phase_500k_deg", "gain_900k_db", "phase_900k_deg")
+IQ_POINTS = (("500k", "500 kHz"), ("900k", "900 kHz"))
+STATISTIC_TOLERANCE = 0.01
+
+
+def sample_figure(folder, figure, corner, sample):
+    """The one value of BENCH.NAME in a mismatch sample's log; any gap fails."""
+    place = f"{corner}_sample_{sample}"
+    values, reason = logged(folder, figure, place)
+    if reason:
+        raise ResultsError(f"{figure} at {place}: {reason}")
+    if len(values) != 1:
+        raise ResultsError(f"{figure} at {place}: printed {len(values)} times")
+    return values[0]
+
+
+def sampled_spec(specs, name):
+    spec = next((spec for spec in specs if spec["name"] == name), None)
+    if spec is None or not spec.get("samples"):
+        raise ResultsError(f"no row {name} with mismatch samples in the specification")
+    corners = spec.get("corners", ["tt"])
+    if len(corners) != 1:
+        raise ResultsError(f"row {name} has samples at {len(corners)} corners, one expected")
+    return spec, corners[0]
+
+
+def statistic_values(path, row, statistic):
+    """Every value that values.csv gives for ROW under STATISTIC; a row may repeat a place."""
+    read_values(path)
+    with Path(path).open(newline="") as stream:
+        return [float(entry["value"]) for entry in csv.DictReader(stream)
+                if entry["row"] == row and statistic in entry["where"]]
+
+
+def offset_figures(specs, values_path, folder):
+    """Mean, 3 sigma and spread of the offset samples, checked against the run's statistic."""
+    spec, corner = sampled_spec(specs, OFFSET_ROW)
+    count = int(spec["samples"])
+    samples = np.array([sample_figure(folder, spec["figure"], corner, n) for n in range(1, count + 1)])
+    mean, three_sigma = float(samples.mean()), float(3 * samples.std(ddof=1))
+
+    # signoff gives its 3sigma statistic as the pair mean - 3 sigma, mean + 3 sigma
+    statistic = sorted(statistic_values(values_path, OFFSET_ROW, "3sigma"))
+    expected = (mean - three_sigma, mean + three_sigma)
+    if len(statistic) != 2 or any(abs(value - bound) > STATISTIC_TOLERANCE
+                                  for value, bound in zip(statistic, expected)):
+        raise ResultsError(f"values.csv gives {OFFSET_ROW} 3sigma as {statistic}, the samples' logs "
+                           f"{expected[0]:.3f} and {expected[1]:.3f}: not the same run")
+    return {"corner": corner, "count": count, "mean": mean, "three_sigma": three_sigma,
+            "least": float(samples.min()), "greatest": float(samples.max()), "unit": spec.get("unit", "")}
+
+
+def offset_text(figures, run=RUN):
+    unit = figures["unit"]
+    return (f"The untrimmed differential output offset (row offset) over {figures['count']} fixed-seed "
+            f"mismatch samples at {figures['corner']} has a mean of {figures['mean']:.2f} {unit} and a "
+            f"3 sigma of {figures['three_sigma']:.2f} {unit}, with samples from {figures['least']:.2f} to "
+            f"{figures['greatest']:.2f} {unit} ({run}).")
+
+
+def image_rejection_db(gain_ratio, phase_deg):
+    """Image rejection that a gain ratio and a phase difference between I and Q allow."""
+    if not (gain_ratio > 0 and math.isfinite(gain_ratio) and math.isfinite(phase_deg)):
+        raise ResultsError(f"gain ratio {gain_ratio} and phase {phase_deg} deg give no image rejection")
+    cross = 2 * gain_ratio * math.cos(math.radians(phase_deg))
+    image = 1 - cross + gain_ratio ** 2
+    if image <= 0:
+        return math.inf
+    return 10 * math.log10((1 + cross + gain_ratio ** 2) / image)
+
+
+def wrapped(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
+def iq_pairs(specs, folder):
+    """Differences, first sample minus second, of each pair of consecutive mismatch samples."""
+    spec, corner = sampled_spec(specs, IQ_ROW)
+    count = int(spec["samples"])
+    if count < 4 or count % 2:
+        raise ResultsError(f"row {IQ_ROW} has {count} samples; an even number of at least 4 is needed")
+    bench = spec["figure"].partition(".")[0]
+    pairs = []
+    for first in range(1, count, 2):
+        one, two = ({name: sample_figure(folder, f"{bench}.{name}", corner, sample) for name in IQ_FIGURES}
+                    for sample in (first, first + 1))
+        pair = {"samples": (first, first + 1),
+                "edge_pct": 200 * (one["f3db_mhz"] - two["f3db_mhz"]) / (one["f3db_mhz"] + two["f3db_mhz"])}
+        for label, _ in IQ_POINTS:
+            gain = one[f"gain_{label}_db"] - two[f"gain_{label}_db"]
+            phase = wrapped(one[f"phase_{label}_deg"] - two[f"phase_{label}_deg"])
+            pair[f"gain_{label}"] = gain
+            pair[f"phase_{label}"] = phase
+            pair[f"irr_{label}"] = image_rejection_db(10 ** (gain / 20), phase)
+        pairs.append(pair)
+    return corner, pairs
+
+
+def iq_text(corner, pairs, run=RUN):
+    header = ["Pair", "Samples", "Edge %"]
+    for _, name in IQ_POINTS:
+        header += [f"Gain dB {name}", f"Phase deg {name}", f"IRR dB {name}"]
+    rows = []
+    for number, pair in enumerate(pairs, 1):
+        cells = [number, f"{pair['samples'][0]} - {pair['samples'][1]}", f"{pair['edge_pct']:+.3f}"]
+        for label, _ in IQ_POINTS:
+            cells += [f"{pair[f'gain_{label}']:+.4f}", f"{pair[f'phase_{label}']:+.3f}", f"{pair[f'irr_{label}']:.1f}"]
+        rows.append(cells)
+    # the two channels are alike, so the difference has zero mean and its sigma is taken about zero
+    sigma = math.sqrt(np.mean([pair["edge_pct"] ** 2 for pair in pairs]))
+    worst_irr, number, name = min((pair[f"irr_{label}"], k, name) for k, pair in enumerate(pairs, 1)
+                                  for label, name in IQ_POINTS)
+    intro = (f"The table gives each pair of samples at {corner}, first sample minus second, "
+             f"from the {run}.")
+    summary = (f"Over the {len(pairs)} pairs the edge difference has a sigma of {sigma:.3f}% about zero, "
+               f"and the least image rejection is {worst_irr:.1f} dB (pair {number} at {name}).")
+    return f"{intro}\n\n{rst_table(header, rows)}\n\n{summary}"
+
+
+def between(text, markers, body, document):
+    begin, end = markers
+    if begin not in text or end not in text:
+        raise ResultsError(f"{document}: no markers {begin!r} and {end!r}")
+    return re.sub(re.escape(begin) + r".*?" + re.escape(end), lambda _: f"{begin}\n\n{body}\n\n{end}",
+                  text, flags=re.S)
+
+
+def report(limits, config, values_path, document):
+    """Every table and figure that make results writes into a document."""
+    text = render(limits, config, values_path, document)
+    documents = [tomllib.loads(Path(path).read_text()) for path in (limits, config)]
+    specs = [spec for source in documents for spec in source.get("spec", [])]
+    folder = Path(values_path).parent
+    suffix = Path(document).suffix
+    if suffix not in OFFSET_MARKERS:
+        raise ResultsError(f"{document}: neither Markdown nor reStructuredText")
+    offset = offset_text(offset_figures(specs, values_path, folder))
+    text = between(text, OFFSET_MARKERS[suffix], offset, document)
+    if suffix == ".rst":
+        text = between(text, IQ_MARKERS, iq_text(*iq_pairs(specs, folder)), document)
+    return text
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
         print("usage: python3 -m tatune.results LIMITS CONFIG VALUES README", file=sys.stderr)
         return 2
     try:
-        Path(argv[3]).write_text(render(*argv))
+        Path(argv[3]).write_text(report(*argv))
     except (ResultsError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,8 @@ import numpy as np
 import pytest
 
 from tatune import counter
+from tatune.bench import TESTMODE_RECORD
+from tatune.measure import SETTLED_SHARE
 from tatune.counter import (Case, CounterError, bench_cases, count_limits, cosim_result, edge_times,
                             main, model_ratio, parse_bench, parse_reset, run_counter, write_vectors)
 
@@ -148,7 +150,7 @@ def test_garbled_reset_output_fails(garble):
 # ---------------------------------------------------------------- co-simulation read-back
 
 def cosim_traces(count, done_at, vdd=1.2, undefined=None):
-    time = np.arange(0, 122e-6, 5e-9)
+    time = np.arange(0, TESTMODE_RECORD, 5e-9)
     traces = {"time": time, "v(done)": np.where(time >= done_at, vdd, 0.0), "v(pass)": np.zeros_like(time)}
     for bit in range(16):
         level = vdd if count >> bit & 1 else 0.0
@@ -173,13 +175,21 @@ def test_cosim_without_done_fails():
 
 def test_cosim_misplaced_done_fails():
     with pytest.raises(CounterError):
-        cosim_result(cosim_traces(103, 60e-6), 1.2)
+        cosim_result(cosim_traces(103, 50e-6), 1.2)
 
 
 def test_cosim_unknown_bit_fails():
     done_at = counter.COSIM_START + counter.cosim_window()
     with pytest.raises(CounterError, match="between the rails"):
         cosim_result(cosim_traces(103, done_at, undefined="v(c3)"), 1.2)
+
+
+def test_testmode_record_reads_its_tail_after_the_clock():
+    first, cycles = counter.cosim_clock()
+    last = first + cycles / counter.CLOCK_HZ
+    assert first < counter.COSIM_START
+    assert last > counter.COSIM_START + counter.cosim_window()
+    assert (1 - SETTLED_SHARE) * TESTMODE_RECORD > last
 
 
 def test_clock_source_has_its_cycles_and_period():

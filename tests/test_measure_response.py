@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy import optimize, signal
 
-from tatune.measure import MeasureError, edge_3db, stopband_attenuation
+from tatune.measure import MeasureError, edge_3db, response_at, stopband_attenuation
 
 RIPPLE_DB  = 0.1
 ZERO_RATIO = 2.137
@@ -153,3 +153,55 @@ def test_stopband_needs_points():
     f = np.array([1e3, 1e4, 1e5, 1e6, 5e6, 1e7, 3e7])
     with pytest.raises(MeasureError, match="points inside"):
         stopband_attenuation(f, evaluate(prototype(), f))
+
+
+# ---------------------------------------------------------------- gain and phase at one frequency
+
+AC_GRID = np.geomspace(1e3, 30e6, 40 * 5 + 1)
+CORNER_HZ = 1e6
+
+
+def lowpass(f, order=1, gain=1.0):
+    return gain / (1 + 1j * np.asarray(f) / CORNER_HZ) ** order
+
+
+@pytest.mark.parametrize("target", [CORNER_HZ, 0.5e6, 0.9e6])
+def test_response_at_a_known_lowpass(target):
+    point = response_at(AC_GRID, lowpass(AC_GRID), target)
+    ratio = target / CORNER_HZ
+    assert point.gain_db == pytest.approx(-10 * math.log10(1 + ratio ** 2), abs=0.005)
+    assert point.phase_deg == pytest.approx(-math.degrees(math.atan(ratio)), abs=0.05)
+
+
+def test_response_at_shows_a_factor_of_two():
+    single = response_at(AC_GRID, lowpass(AC_GRID), 0.9e6)
+    double = response_at(AC_GRID, lowpass(AC_GRID, gain=2.0), 0.9e6)
+    assert double.gain_db - single.gain_db == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert double.phase_deg == pytest.approx(single.phase_deg, abs=1e-9)
+
+
+def test_response_at_unwraps_past_minus_180():
+    point = response_at(AC_GRID, lowpass(AC_GRID, order=3), 3e6)
+    assert point.phase_deg == pytest.approx(-3 * math.degrees(math.atan(3)), abs=0.2)
+
+
+def test_response_at_keeps_the_sign_of_the_output():
+    normal = response_at(AC_GRID, lowpass(AC_GRID), 0.5e6)
+    inverted = response_at(AC_GRID, -lowpass(AC_GRID), 0.5e6)
+    assert abs(inverted.phase_deg - normal.phase_deg) == pytest.approx(180, abs=1e-9)
+
+
+def test_response_at_rejects_garbage():
+    h = lowpass(AC_GRID)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        response_at(AC_GRID, h, 50e6)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        response_at(AC_GRID, h, 500.0)
+    with pytest.raises(MeasureError):
+        response_at(AC_GRID, h[:-1], 0.5e6)
+    broken = h.copy()
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        response_at(AC_GRID, broken, 0.5e6)
+    with pytest.raises(MeasureError):
+        response_at(AC_GRID[::-1], h, 0.5e6)

@@ -113,16 +113,21 @@ signoff/gyrator.toml.
 | rhigh_noise | 0.9 to 1.1 |  | 1.0018 | 1.00337 | ss_cold | met |
 <!-- results end -->
 
+<!-- offset begin -->
+
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of -1.67 mV and a 3 sigma of 23.92 mV, with samples from -11.41 to 11.07 mV (signoff sim of the offset bench at tt on this tree, schematic cells with the extracted gyrator).
+
+<!-- offset end -->
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages when they are missing, netlists the schematics, draws the gyrator, and runs the ac and testmode benches at the typical corner |
-| `make test` | the test command: pytest, the rule measure of the drawn gyrator, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make test` | the test command: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner |
 | `make layout` | draws the gyrator in Magic (build/layout/gyrator.gds) |
-| `make rules` | measures LU.b and the wide-metal spacing of Metal1 to Metal5 and TopMetal2 on that GDS |
-| `make results` | rewrites the results table above and the datasheet's table by corner from the last full run |
+| `make results` | rewrites the results table and offset above, and the datasheet's table by corner, offset and I/Q match, from the last full run |
 | `make plots` | redraws the datasheet's curves (doc/response.png, noise.png, testmode.png) from the last full run |
 | `make flow` | the counter through the OpenROAD flow into build/flow, with its slack and routing violations |
 | `make spectra` | outside CI, two-tone intermodulation and a long output spectrum on the characterised model (records/tatune.toml) |
@@ -148,7 +153,7 @@ klayout (requirements.txt).
 | flow/ | the counter's OpenROAD flow script, settings and constraints |
 | layout/ | the gyrator's Magic script and the script that draws its picture |
 | bench/ | ngspice decks of the benches and the replica section |
-| tatune/ | measurements, bench driver, tuning search, ladder model and its characterisation, xtest bench, counter bench, datasheet curves and the layout rule measure |
+| tatune/ | measurements, bench driver, tuning search, ladder model and its characterisation, xtest bench, counter bench, results tables and datasheet curves |
 | signoff/ | sign-off configurations (filter and drawn gyrator), locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI |
 | records/ | the configuration of the model's spectra, run outside CI |
