@@ -54,11 +54,9 @@ build/layout/gyrator.gds: layout/gyrator.tcl build/xschem/gm_term.spice build/xs
 	done
 
 # ---------------------------------------------------------------- main job
-# The test-mode rows are pending (signoff/pending), so their miss is printed
-# here and does not stop the main job.
 main: deps netlist layout
 	signoff sim signoff/tatune.toml ac --corner tt --samples 0
-	-signoff sim signoff/tatune.toml testmode --corner tt --samples 0
+	signoff sim signoff/tatune.toml testmode --corner tt --samples 0
 
 sim: deps netlist layout
 	signoff sim signoff/tatune.toml $(BENCH) --corner $(CORNER) --samples 0

@@ -257,3 +257,74 @@ written. The table lists the case that held.
        section 23).
      - counter_bench, whose testbench holds start through every window and
        the hold after it
+
+6 Review of the built filter
+============================
+
+The landed filter was run again on a clean clone and its netlists, layout
+script, benches and test-mode waveforms were read against the margin budgets
+of the tatune architecture, section 10. The table lists the cases on the edge
+spread, the linearity near the edge, the offset, the layout and the rule
+measure. S marks a case that costs yield or linearity in a product, and M one
+of report or layout. Figures come from the CI run of this tree, schematic cells with the
+drawn gyrator extracted, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 4 30 26
+
+   * - Case
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - M1
+     - The triode pair's threshold mismatch over its overdrive (about 0.17 V
+       at tt and 0.10 V at ff_cold) sets the edge spread, which was run at tt
+       only. At tt 8 samples gave a sigma of 2.0%, so about 5% of dies leave
+       the 4% window.
+     - S
+     - Not fixed. The edge is now run over 8 samples at ff_cold as well, with
+       sigma rows at tt and ff_cold. A redesign with three times the triode
+       area did not lower the sigma, because the common-mode amplifier's
+       offset moves the transconductance (design failures, sections 17 and
+       24). Sigma is {EDGE_TT} at tt and {EDGE_FFC} at ff_cold, and the two
+       channels of an I/Q pair differ by {IQ_EDGE} in edge (datasheet,
+       section 4).
+     - edge_mismatch (tt) and edge_mismatch_ff_cold, edge_sigma and
+       edge_sigma_ff_cold, all of 8 samples and listed in signoff/pending
+   * - M2
+     - The headroom row probed followers only. The mirror masters sit 25 mV
+       above saturation at ss_cold with no signal, and near 900 kHz nl swings
+       1.8 times the input, so xgl's masters enter triode on each peak.
+     - S
+     - Not fixed. The headroom bench now probes every mirror master, copy and
+       cascode at the peak of a 100 mVpp input at 900 kHz, and a two-tone
+       bench runs the transistors. The least headroom is {HEAD} and the IM3
+       is {IM3} over the corners. A redesign that raised the masters brought
+       IM3 to -47 dBc or better but missed the pass gain (design failures,
+       section 24).
+     - mirror_headroom and twotone_im3 at every corner, listed in
+       signoff/pending
+   * - M7
+     - The untrimmed output offset was printed by the run but given in
+       neither the README nor the datasheet.
+     - M
+     - make results writes its mean and 3 sigma with the run into both. The
+       CI run gives a mean of {OFF_MEAN} and a 3 sigma of {OFF_3S}.
+     - offset (8 samples at tt), printed only
+   * - M8
+     - The triode pair stood in one row as one unit a device, and the mirror
+       copies sat in another row than their masters.
+     - M
+     - {M8_FIX}
+     - the gyrator's drc, lvs and own rows (signoff/gyrator.toml), and every
+       filter bench on its extraction
+   * - M9
+     - A rule measure of the project's own copied two checks of the kit's DRC
+       deck (LU.b and the wide-metal spacing).
+     - M
+     - The measure, its tests and layouts, its make target and bench and the
+       two rows that it stood in for are removed. The kit deck that signoff's
+       drc runs reports both, and the gyrator passes them.
+     - the gyrator's drc

@@ -313,3 +313,54 @@ stood for one clock cycle and the count was cleared at once. A window now begins
 on the rising edge of start, and the testbench holds start through every window
 and the hold that follows, where done and the count must not move. The first
 RTL fails that testbench with 158 failures.
+
+24 Transconductor redrawn for edge spread and intermodulation
+=============================================================
+
+The edge_sigma, edge_sigma_ff_cold, edge_mismatch_ff_cold, twotone_im3 and
+mirror_headroom rows miss on the landed cells. One redesign was carried to a
+full schematic on a branch and did not land. Its attempts are below, all on the
+schematic.
+
+1. The sinks and their output copies were made wide (12/1.5 um and 6/1.5 um in
+   1 um fingers) with a folded cascode output on fixed cascode gates, which
+   left the masters and copies 67 to 93 mV above saturation with no signal at
+   ss_cold, tt and ff_hot (25 mV at ss_cold on the landed cells). The triode
+   devices grew to 2.2/4.7 um, three times the area, and the followers to
+   22.1/0.75 um. A diode clamp on each sink's gate node and a catch in the
+   common-mode amplifier were needed, since the fixed cascode gate let the
+   replica latch at start-up. The two-tone products
+   fell to -47 to -64 dBc and HD3 at ss_cold to -57.9 dBc (twotone and hd3
+   benches, each corner run alone), and the least mirror headroom rose to 28
+   to 45 mV, still short of 50 mV. The edge spread hardly fell. It read
+   2.49% sigma over mean at tt (0.952 to 1.015 MHz) and 3.50% at ff_cold
+   (0.928 to 1.017 MHz), against 2.59% and 4.74% for the landed cells on the
+   same 8 samples (ac bench, all cells from the schematic). The function
+   bench's pass gain reached +1.12 dB at ss_cold.
+2. The common-mode amplifier's sense pair in weak inversion, for more loop
+   gain, rectified the node swing and raised IM3 to -33 dBc (twotone bench).
+3. A common-mode amplifier with PMOS inputs left the node common modes -3 to
+   -24 mV from vcm over the corners (operating point of the filter).
+4. On the landed cells, the common-mode amplifier's input pairs at four times
+   the area (16/1 um) brought the sigma at tt from 2.59% to 2.35% (ac bench,
+   the same 8 samples on the schematic).
+5. The sinks and their copies at four times the area as well (twice the width
+   and length) left the sigma at 2.31%. Their gate load on the fold node added
+   excess phase, so the 900 kHz gain rose from -0.93 to -0.30 dB, and the
+   change was not kept.
+
+The cause in each case is the node common mode. A cell's transconductance
+moves 0.37 to 0.65% per mV of its input common mode, because the triode gate
+is held at vtune while its source follows the node. In the first attempt the
+amplifier's tails are copies of the bias unit at twice its length, while the
+current they must supply is half the sink's copy less a fixed PMOS share, and
+the sink is a difference of a PMOS and an NMOS current. From ss_cold through
+tt to ff_hot that current rises from 0.28 to 0.33 of the unit's, while the
+tail falls from 0.35 to 0.28 of it and leaves saturation at ff_hot (0.174 V
+across it against 0.200 V needed). The nodes then
+sit 25 mV above vcm at ss_cold and 29 mV below it at ff_hot (operating point
+of the filter), and the same amplifier's mismatch adds to the edge spread.
+Neither the amplifier's nor the mirrors' area moves the spread much, so the
+landed cells stay. A redesign must take the amplifier's tail from a replica
+of the sink and hold the triode's gate-source voltage against the node common
+mode before the triode area can buy the edge spread.
