@@ -27,8 +27,8 @@ set gm_term_devices {
     MXN     nmos   2      1      1      1        xn      xn      sn
     MSP     nmos   2      1      1      1        xp      vbn     vss
     MSN     nmos   2      1      1      1        xn      vbn     vss
-    MR1     nmos   1.35   2.56   1      1        sp      vtune   sn
-    MR2     nmos   1.35   2.56   1      1        sp      vtune   sn
+    MR1     nmos   1.35   2.56   2      1        sp      vtune   sn
+    MR2     nmos   1.35   2.56   2      1        sp      vtune   sn
     MOAP    pmos   5.95   2      1      1        pap     vbp     vdd
     MOAN    pmos   5.95   2      1      1        pan     vbp     vdd
     MMAP    pmos   2      2      1      1        pap     cmfba   vdd
@@ -37,8 +37,8 @@ set gm_term_devices {
     MKAN    pmos   16     1      1      2        oan     vbpc    pan
     MCAP    nmos   16     1      1      2        oap     gp      cap
     MCAN    nmos   16     1      1      2        oan     gn      can
-    M5AP    nmos   2      2      1      2        cap     xp      vss
-    M5AN    nmos   2      2      1      2        can     xn      vss
+    M5AP    nmos   2      2      2      1        cap     xp      vss
+    M5AN    nmos   2      2      2      1        can     xn      vss
     MOBP    pmos   5.95   2      1      1        pbp     vbp     vdd
     MOBN    pmos   5.95   2      1      1        pbn     vbp     vdd
     MMBP    pmos   2      2      1      1        pbp     cmfbb   vdd
@@ -106,17 +106,27 @@ set ports {n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs v
 # centroid. Single-finger devices stand in mirror order 1P 3P 3N 1N: a
 # centroid for each pair would need narrower fingers, which shift the
 # devices' currents.
+#
+# The triode pair opens both nfold and nsink, so its units stand in the
+# same columns. Each triode device has one unit in each row at mirrored
+# places, and all four share one centroid in x and y.
+#
+# The mirror copies stand in nsink with their masters, each copy unit
+# beside a master unit. The group reads the same from both ends, so M3
+# and M5A are centred. M5B and M5T are single fingers in mirrored places.
+# Both feed output B in normal mode, so their sum keeps the centroid.
 set rows {
     nswitch {d/MSNP 1/MIN 3/MIN 1/MSNP 3/MSNP 3/MSNN 1/MSNN 1/MONP 3/MONP 3/MONN 1/MONN
              1/MSTP 3/MSTP 3/MSTN 1/MSTN 1/MOTP 3/MOTP 3/MOTN 1/MOTN d/MSNP}
     ncasc  {d/MCAP 1/MCAP 3/MCAP 3/MCAN 1/MCAN d/MCAP
             d/MCBP 1/MCBP 3/MCBP 3/MCBN 1/MCBN 1/MNP 3/MNP 3/MNN 1/MNN
             1/MTP 3/MTP 3/MTN 1/MTN d/MCBP}
-    nmirror {d/M5AP 1/M5AP 3/M5AP 3/M5AN 1/M5AN d/M5AP
-             d/M5TP 1/M5TP 3/M5TP 3/M5TN 1/M5TN 1/M5BP 3/M5BP 3/M5BN 1/M5BN d/M5TP}
-    nfold  {d/MXP 1/MXP 3/MXP 3/MXN 1/MXN d/MXP d/MSP 1/MSP 3/MSP 3/MSN 1/MSN d/MSP
-            d/MR1 1/MR1 3/MR1 3/MR2 1/MR2 d/MR1}
-    nsink  {d/M3P 1/M3P 3/M3P 1/M3N 3/M3N 3/M3N 1/M3N 3/M3P 1/M3P d/M3P}
+    nfold  {d/MR1 1/MR1 3/MR1 3/MR2 1/MR2 d/MR1
+            d/MXP 1/MXP 3/MXP 3/MXN 1/MXN d/MXP d/MSP 1/MSP 3/MSP 3/MSN 1/MSN d/MSP}
+    nsink  {d/MR1 1/MR2 3/MR2 3/MR1 1/MR1 d/MR1
+            d/M3P 1/M3P 1/M5AP 3/M3P 3/M5AP 1/M3N 1/M5AN 3/M3N 3/M5AN
+            1/M5BP 3/M5BP 1/M5BN 3/M5BN 3/M5TN 1/M5TN 3/M5TP 1/M5TP
+            3/M5AN 3/M3N 1/M5AN 1/M3N 3/M5AP 3/M3P 1/M5AP 1/M3P d/M3P}
     ninput {d/M1P 1/M1P 3/M1P 1/M1N 3/M1N 3/M1N 1/M1N 3/M1P 1/M1P d/M1P
             d/MGP 1/MGP 3/MGP 1/MGN 3/MGN 3/MGN 1/MGN 3/MGP 1/MGP d/MGP}
     ncmfb  {dc/MSP c/MSP c/MRP c/MSN c/MRN c/MRN c/MSN c/MRP c/MSP dc/MSP
