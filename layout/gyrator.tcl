@@ -8,6 +8,8 @@
 # ---------------------------------------------------------------- devices
 # Each schematic device is drawn as `units` equal kit MOSFETs in parallel,
 # each of `fingers` fingers, so one finger is w / (units * fingers) wide.
+# The generator centres a finger's width on the 5 nm grid, so the triode's
+# 0.675 um fingers come out 0.68 um wide. LVS takes the 0.7% within its 1%.
 
 #   device  model  w      l      units  fingers  drain   gate    source
 set gm_term_devices {
@@ -113,8 +115,9 @@ set ports {n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs v
 #
 # The mirror copies stand in nsink with their masters, each copy unit
 # beside a master unit. The group reads the same from both ends, so M3
-# and M5A are centred. M5B and M5T are single fingers in mirrored places.
-# Both feed output B in normal mode, so their sum keeps the centroid.
+# and M5A are centred. M5B and M5T of one cell and side are single fingers
+# at mirrored places. Both feed output B in normal mode, so their sum keeps
+# the centroid.
 set rows {
     nswitch {d/MSNP 1/MIN 3/MIN 1/MSNP 3/MSNP 3/MSNN 1/MSNN 1/MONP 3/MONP 3/MONN 1/MONN
              1/MSTP 3/MSTP 3/MSTN 1/MSTN 1/MOTP 3/MOTP 3/MOTN 1/MOTN d/MSNP}
