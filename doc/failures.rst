@@ -168,8 +168,10 @@ Two triode devices of 4.5u/9.6u each cut the mismatch of the cell but put
 about 0.3 pF on each follower source, a pole inside the follower loop: with
 the wide fold device of section 13 still in place the loop's phase margin was
 7 degrees at tt (loops bench). With the short fold device, 2.7u/5.12u still
-gave 48 degrees at ff_cold. The pair is now 1.35u/2.56u each (58 degrees or more).
-See section 17 for what this costs in mismatch.
+gave 48 degrees at ff_cold. The pair is now 1.35u/2.56u each (58 degrees or
+more), and 1.36u in two fingers since the gyrator was redrawn, because the
+kit's generator puts a 0.675 um finger on 0.68 um. See section 17 for what
+this costs in mismatch.
 
 15 Output conductance
 =====================

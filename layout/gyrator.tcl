@@ -8,8 +8,8 @@
 # ---------------------------------------------------------------- devices
 # Each schematic device is drawn as `units` equal kit MOSFETs in parallel,
 # each of `fingers` fingers, so one finger is w / (units * fingers) wide.
-# The generator centres a finger's width on the 5 nm grid, so the triode's
-# 0.675 um fingers come out 0.68 um wide. LVS takes the 0.7% within its 1%.
+# The triode is 1.36 um in two fingers, since the generator centres a
+# finger's width on the 5 nm grid and 0.675 um fingers come out 0.68 um.
 
 #   device  model  w      l      units  fingers  drain   gate    source
 set gm_term_devices {
@@ -29,8 +29,8 @@ set gm_term_devices {
     MXN     nmos   2      1      1      1        xn      xn      sn
     MSP     nmos   2      1      1      1        xp      vbn     vss
     MSN     nmos   2      1      1      1        xn      vbn     vss
-    MR1     nmos   1.35   2.56   2      1        sp      vtune   sn
-    MR2     nmos   1.35   2.56   2      1        sp      vtune   sn
+    MR1     nmos   1.36   2.56   2      1        sp      vtune   sn
+    MR2     nmos   1.36   2.56   2      1        sp      vtune   sn
     MOAP    pmos   5.95   2      1      1        pap     vbp     vdd
     MOAN    pmos   5.95   2      1      1        pan     vbp     vdd
     MMAP    pmos   2      2      1      1        pap     cmfba   vdd

@@ -90,7 +90,7 @@ C {lab_pin.sym} 1180 -280 0 0 {name=l46 lab=xn}
 C {lab_pin.sym} 1220 -250 0 1 {name=l47 lab=sn}
 C {lab_pin.sym} 1220 -280 0 1 {name=l48 lab=vss}
 T {Tuning} 0 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR1 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR1 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l49 lab=sp}
 C {lab_pin.sym} -20 -100 0 0 {name=l50 lab=vtune}
 C {lab_pin.sym} 20 -70 0 1 {name=l51 lab=sn}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1520 -410 0 1 {name=l165 lab=xn}
 C {lab_pin.sym} 1480 -380 0 0 {name=l166 lab=vbn}
 C {lab_pin.sym} 1520 -350 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1520 -380 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l169 lab=sp}
 C {lab_pin.sym} 280 -100 0 0 {name=l170 lab=vtune}
 C {lab_pin.sym} 320 -70 0 1 {name=l171 lab=sn}

@@ -100,13 +100,13 @@ C {lab_pin.sym} 1480 -280 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 1520 -250 0 1 {name=l55 lab=sn}
 C {lab_pin.sym} 1520 -280 0 1 {name=l56 lab=vss}
 T {Tuning} 0 -180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR1 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MR1 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l57 lab=sp}
 C {lab_pin.sym} -20 -100 0 0 {name=l58 lab=vtune}
 C {lab_pin.sym} 20 -70 0 1 {name=l59 lab=sn}
 C {lab_pin.sym} 20 -100 0 1 {name=l60 lab=vss}
 T {triode pair at 2G, as in the cell; each output copies half of the masters} 60 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MR2 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l61 lab=sp}
 C {lab_pin.sym} 280 -100 0 0 {name=l62 lab=vtune}
 C {lab_pin.sym} 320 -70 0 1 {name=l63 lab=sn}

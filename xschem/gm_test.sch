@@ -168,18 +168,18 @@ C {lab_pin.sym} 1220 -50 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 1180 -20 0 0 {name=l102 lab=gp}
 C {lab_pin.sym} 1220 10 0 1 {name=l103 lab=ona}
 C {lab_pin.sym} 1220 -20 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -20 0 0 {name=MRA1 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -20 0 0 {name=MRA1 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -50 0 1 {name=l105 lab=sap}
 C {lab_pin.sym} 1580 -20 0 0 {name=l106 lab=vtune}
 C {lab_pin.sym} 1620 10 0 1 {name=l107 lab=san}
 C {lab_pin.sym} 1620 -20 0 1 {name=l108 lab=vss}
 T {three units of gm_cell's triode give 3G, a quarter to each output} 1660 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -20 0 0 {name=MRA2 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -20 0 0 {name=MRA2 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -50 0 1 {name=l109 lab=sap}
 C {lab_pin.sym} 1980 -20 0 0 {name=l110 lab=vtune}
 C {lab_pin.sym} 2020 10 0 1 {name=l111 lab=san}
 C {lab_pin.sym} 2020 -20 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=MRA3 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -20 0 0 {name=MRA3 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -50 0 1 {name=l113 lab=sap}
 C {lab_pin.sym} 2380 -20 0 0 {name=l114 lab=vtune}
 C {lab_pin.sym} 2420 10 0 1 {name=l115 lab=san}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 420 410 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 380 440 0 0 {name=l186 lab=gp}
 C {lab_pin.sym} 420 470 0 1 {name=l187 lab=opb}
 C {lab_pin.sym} 420 440 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=MRB1 l=2.56u w=1.35u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=MRB1 l=2.56u w=1.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 1 {name=l189 lab=sbp}
 C {lab_pin.sym} 780 440 0 0 {name=l190 lab=vtune}
 C {lab_pin.sym} 820 470 0 1 {name=l191 lab=sbn}
