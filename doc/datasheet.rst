@@ -111,7 +111,7 @@ ff_hot  ff      1.08 V 85 C        bcs
 =========
 
 The table gives the worst figure of each row at each corner, from the CI run
-(.ci/run on a clean clone of commit bc7df5d). Every filter row simulates the drawn gyrator's extracted netlist (capacitance
+(.ci/run on a clean clone of commit 37bf4a3). Every filter row simulates the drawn gyrator's extracted netlist (capacitance
 only) with the other blocks from their schematics and the kit's estimated wire
 loads. The model rows come from the characterised model at the same corner,
 and the counter and flow rows from its RTL and routed layout, which no process
@@ -120,50 +120,56 @@ bold misses its limit, and signoff/pending gives its reason.
 
 .. corners begin
 
-===================  ===============  ====  =========  ==========  =========  =========  =========
-Row                  Limit            Unit  tt         ss_cold     ss_hot     ff_cold    ff_hot
-===================  ===============  ====  =========  ==========  =========  =========  =========
-edge                 0.96 to 1.04     MHz   1.003      1.001       1.008      0.9963     1.001
-stopband             at least 18      dB    22.83      23.02       23.02      22.67      22.66
-noise                at most 250      uV    125.2      98.95       127.6      124.8      150.9
-noise_stretch        at most 180      uV    125.2      98.95       127.6      124.8      150.9
-hd3                  at most -38      dBc   -47.84     -43.11      -45.76     -52.73     -49.41
-hd3_stretch          at most -45      dBc   -47.84     **-43.11**  -45.76     -52.73     -49.41
-cm_phase_margin      at least 55      deg   86.45      86.77       87.66      84.87      86.34
-testmode_start       at most 20       us    8.773      9.519       8.89       9.372      11.19
-testmode_edge        at most 3        %     0.21       0.117       0.24       0.102      0.428
-power                at most 1.2      mW    0.6674     -           -          -          -
-function_tt_pass     -1 to 1          dB    -0.21      -           -          -          -
-function_tt_reject   at least 18      dB    23.02      -           -          -          -
-function_pass        -1 to 1          dB    -0.21      -0.107      -0.096     -0.434     -0.161
-function_reject      at least 18      dB    23.02      23.26       23.31      22.8       22.83
-loop_phase_margin    at least 55      deg   62.55      62.34       68.66      57.67      64.75
-startup              at most 10       us    1.063      1.127       1.597      0.952      1.417
-model_edge           at most 2        %     0.04231    0.006483    0.01945    0.02364    0.05785
-counter_bench        at most 0              0          -           -          -          -
-counter_reset        at most 0              0          -           -          -          -
-flow_slack           at least 0       ns    0.1506     -           -          -          -
-flow_routing         at most 0              0          -           -          -          -
-cm_dip_recovery      at most 10       us    -          0.014       -          0          -
-follower_headroom    at least 50      mV    376.4      437.3       347.6      401.2      283.8
-xtest_headroom       at least 50      mV    342.3      429.2       308        373.8      218
-testmode_amplitude   30 to 120        mV    61.31      47.85       57.94      68.15      71.28
-testmode_growth      at least 110000  1/s   2.937e+05  2.82e+05    3.363e+05  2.645e+05  2.381e+05
-testmode_hysteresis  0 to 0.2               0.1381     0.1506      0.1105     0.1311     0.0978
-model_edge_window    0.96 to 1.04     MHz   1.002      1.001       1.009      0.9966     0.9999
-testmode_count       -1 to 1                0.203      0.252       0.286      0.154      0.31
-rppd_noise           0.9 to 1.1             1          1           1          1          1
-rhigh_noise          0.9 to 1.1             1.002      1.003       1.002      1.002      1.001
-===================  ===============  ====  =========  ==========  =========  =========  =========
+===================  ===============  ====  ==========  ==========  ==========  =========  =========
+Row                  Limit            Unit  tt          ss_cold     ss_hot      ff_cold    ff_hot
+===================  ===============  ====  ==========  ==========  ==========  =========  =========
+edge                 0.96 to 1.04     MHz   1.002       1.001       1.008       0.9954     0.9992
+stopband             at least 18      dB    22.81       23          23          22.65      22.64
+noise                at most 250      uV    125.3       98.87       127.7       124.8      151
+noise_stretch        at most 180      uV    125.3       98.87       127.7       124.8      151
+hd3                  at most -38      dBc   -47.82      -43.11      -45.75      -52.63     -49.39
+hd3_stretch          at most -45      dBc   -47.82      **-43.11**  -45.75      -52.63     -49.39
+cm_phase_margin      at least 55      deg   86.44       86.77       87.65       84.87      86.33
+testmode_start       at most 20       us    8.769       9.507       8.86        9.381      11.19
+testmode_edge        at most 3        %     0.177       0.072       0.294       0.064      0.461
+power                at most 1.2      mW    0.6674      -           -           -          -
+function_tt_pass     -1 to 1          dB    -0.21       -           -           -          -
+function_tt_reject   at least 18      dB    23          -           -           -          -
+function_pass        -1 to 1          dB    -0.21       -0.107      -0.096      -0.43      -0.16
+function_reject      at least 18      dB    23          23.24       23.3        22.78      22.81
+loop_phase_margin    at least 55      deg   62.54       62.34       68.66       57.65      64.74
+startup              at most 10       us    1.071       1.119       1.577       0.962      1.416
+model_edge           at most 2        %     0.03488     0.02048     0.0005036   0.02682    0.04836
+counter_bench        at most 0              0           -           -           -          -
+counter_reset        at most 0              0           -           -           -          -
+flow_slack           at least 0       ns    0.1506      -           -           -          -
+flow_routing         at most 0              0           -           -           -          -
+cm_dip_recovery      at most 10       us    -           0.014       -           0          -
+follower_headroom    at least 50      mV    376.4       437.3       347.6       401.2      283.8
+mirror_headroom      at least 50      mV    **-40.4**   **-41.5**   **-36.6**   **-37.7**  **-38.7**
+twotone_im3          at most -40      dBc   **-31.14**  **-26.15**  **-29.45**  **-34**    **-33.4**
+xtest_headroom       at least 50      mV    342.3       429.2       308         373.8      218
+testmode_amplitude   30 to 120        mV    61.08       47.64       57.54       67.95      71.04
+testmode_growth      at least 110000  1/s   2.926e+05   2.814e+05   3.344e+05   2.638e+05  2.37e+05
+testmode_hysteresis  0 to 0.2               0.1386      0.1512      0.1113      0.1315     0.0981
+model_edge_window    0.96 to 1.04     MHz   1.001       1.001       1.008       0.9957     0.9987
+testmode_count       -1 to 1                0.213       0.234       0.293       0.169      0.327
+rppd_noise           0.9 to 1.1             1           1           1           1          1
+rhigh_noise          0.9 to 1.1             1.002       1.003       1.002       1.002      1.001
+===================  ===============  ====  ==========  ==========  ==========  =========  =========
 
 .. corners end
 
-The mismatch rows use fixed-seed samples at the typical corner in the same
-run. Over 8 samples the edge lies between 0.967 and 1.031 MHz (edge_mismatch), and over 4 samples the test mode starts within 7.3 to 11.5 us (testmode_mismatch).
+The mismatch rows use fixed-seed samples in the same run. Over 8 samples at
+tt the edge lies between 0.962 and 1.026 MHz (edge_mismatch), a sigma over
+mean of 2.02% (edge_sigma). Over 8 samples at ff_cold it lies between 0.930
+and 1.040 MHz (edge_mismatch_ff_cold), a sigma over mean of 3.51%
+(edge_sigma_ff_cold). Over 4 samples at tt the test mode starts within 5.6 to
+11.6 us (testmode_mismatch).
 
 .. offset begin
 
-The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of -1.67 mV and a 3 sigma of 23.92 mV, with samples from -11.41 to 11.07 mV (signoff sim of the offset bench at tt on this tree, schematic cells with the extracted gyrator).
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 1.84 mV and a 3 sigma of 18.18 mV, with samples from -5.26 to 13.31 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
 
 .. offset end
 
@@ -194,18 +200,18 @@ IRR = 10 log10((1 + 2 g cos(phi) + g^2) / (1 - 2 g cos(phi) + g^2)).
 
 .. iq begin
 
-The table gives each pair of samples at tt, first sample minus second, from the signoff sim of the ac bench at tt on this tree, schematic cells with the extracted gyrator.
+The table gives each pair of samples at tt, first sample minus second, from the signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator.
 
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
 Pair  Samples  Edge %  Gain dB 500 kHz  Phase deg 500 kHz  IRR dB 500 kHz  Gain dB 900 kHz  Phase deg 900 kHz  IRR dB 900 kHz
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
-1     1 - 2    +2.841  -0.1959          +2.093             33.4            +0.1173          +7.530             23.6
-2     3 - 4    +2.290  -0.2985          +1.308             33.7            +0.0268          +4.879             27.4
-3     5 - 6    +1.168  -0.5135          +1.129             30.1            -0.4106          +4.020             27.5
-4     7 - 8    +5.057  +0.0465          +2.841             32.1            +0.7659          +10.465            19.9
+1     1 - 2    -0.071  -0.2457          +0.649             36.3            -0.3599          +2.026             31.3
+2     3 - 4    +2.044  +0.0163          +1.024             40.9            +0.3223          +3.882             28.3
+3     5 - 6    +3.285  -0.2415          +2.031             32.9            +0.2084          +7.457             23.6
+4     7 - 8    +4.996  +0.0413          +2.837             32.1            +0.8150          +10.428            19.8
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
 
-Over the 4 pairs the edge difference has a sigma of 3.172% about zero, and the least image rejection is 19.9 dB (pair 4 at 900 kHz).
+Over the 4 pairs the edge difference has a sigma of 3.160% about zero, and the least image rejection is 19.8 dB (pair 4 at 900 kHz).
 
 .. iq end
 
@@ -226,19 +232,22 @@ The table gives the model and the filter at each corner.
 =======  ==============  ===============  =======  =======================  ======================  ======
 Corner   Model edge MHz  Filter edge MHz  Error %  Noise uV model / filter  HD3 dBc model / filter  Ratio
 =======  ==============  ===============  =======  =======================  ======================  ======
-tt       1.0021          1.0025           0.042    119.9 / 125.2            -47.2 / -47.8           1.0422
-ss_cold  1.0007          1.0008           0.006    94.3 / 98.9              -42.7 / -43.1           1.0432
-ss_hot   1.0086          1.0084           0.019    121.5 / 127.6            -46.0 / -45.8           1.0510
-ff_cold  0.9966          0.9963           0.024    120.3 / 124.8            -48.1 / -52.7           1.0352
-ff_hot   0.9999          1.0005           0.058    145.0 / 150.9            -49.8 / -49.4           1.0417
+tt       1.0012          1.0015           0.035    120.0 / 125.3            -47.2 / -47.8           1.0419
+ss_cold  1.0008          1.0010           0.020    94.2 / 98.9              -42.6 / -43.1           1.0432
+ss_hot   1.0075          1.0075           0.001    121.6 / 127.7            -46.0 / -45.8           1.0498
+ff_cold  0.9957          0.9954           0.027    120.3 / 124.8            -48.1 / -52.6           1.0351
+ff_hot   0.9987          0.9992           0.048    145.1 / 151.0            -49.8 / -49.4           1.0406
 =======  ==============  ===============  =======  =======================  ======================  ======
 
-The model's HD3 at ff_cold is 4.6 dB worse than the transistors'. The other
-corners agree within 0.7 dB. The model's noise reads 4 to 6 uV low, because it
+The model's HD3 at ff_cold is 4.5 dB worse than the transistors'. The other
+corners agree within 0.6 dB. The model's noise reads 4.5 to 6.1 uV low, because it
 leaves out the buffer's and the common-mode amplifiers' noise.
 
-Two-tone intermodulation and a long output spectrum run on the model alone,
-because they are too long for CI. The table comes from the spectra bench of
+Two-tone intermodulation near the edge also runs on the transistors at every
+corner in CI (twotone bench, row twotone_im3 in section 4), with the same
+tones at 900 and 950 kHz through the 1 kOhm source. The pair at 400 and 500 kHz
+and the long output spectrum run on the model alone, because they are too long
+for CI. The table comes from the spectra bench of
 records/tatune.toml (signoff sim at each corner, as make spectra runs it), run
 at three corners before the last change of the tuning search, whose result
 moves by less than its 0.1% tolerance. Each
@@ -279,11 +288,11 @@ The table gives the figures at each corner.
 =======  ========  ========  ======  ============  ========  ==============  =====  ===========
 Corner   Edge MHz  fosc kHz  Ratio   Edge error %  Start us  Amplitude mVpp  Count  Count error
 =======  ========  ========  ======  ============  ========  ==============  =====  ===========
-tt       1.0025    959.9     1.0422  0.21          8.8       61.3            29     +0.20
-ss_cold  1.0008    958.3     1.0432  0.12          9.5       47.9            29     +0.25
-ss_hot   1.0084    957.1     1.0510  0.24          8.9       57.9            29     +0.29
-ff_cold  0.9963    961.5     1.0352  0.10          9.4       68.2            29     +0.15
-ff_hot   1.0005    956.3     1.0417  0.43          11.2      71.3            29     +0.31
+tt       1.0015    959.6     1.0419  0.18          8.8       61.1            29     +0.21
+ss_cold  1.0010    958.9     1.0432  0.07          9.5       47.6            29     +0.23
+ss_hot   1.0075    956.9     1.0498  0.29          8.9       57.5            29     +0.29
+ff_cold  0.9954    961.0     1.0351  0.06          9.4       68.0            29     +0.17
+ff_hot   0.9992    955.8     1.0406  0.46          11.2      71.0            29     +0.33
 =======  ========  ========  ======  ============  ========  ==============  =====  ===========
 
 The test-mode start is drawn below at the typical corner.
@@ -301,8 +310,10 @@ held high and a start pulsed while busy. In the CI run it ran 12 cases with 0 fa
 ========
 
 The gyrator (xg1, xg3, the common-mode amplifier of nl and CL) is drawn in
-Magic with the triode devices and followers of xg1 and xg3 in a common-centroid
-pattern and CL as an array of cap_cmim units. Its extracted netlist (capacitance only) is simulated in every filter bench. In the CI run the drawn block is DRC clean and matches its schematic, and its inductance at 1 MHz is 4.33 to 5.28 mH with a Q of 40 to 105 over the corners (gyrator bench on the extraction). It covers 44,223 um2. The DRC of signoff runs the kit's KLayout deck,
+Magic with the devices of xg1 and xg3 in common-centroid rows and CL as an
+array of cap_cmim units. Each triode device is split into two units in two
+adjacent rows, so both devices share one centroid in x and y, and the sinks'
+output copies stand in the same row as their masters, interleaved with them. Its extracted netlist (capacitance only) is simulated in every filter bench. In the CI run the drawn block is DRC clean and matches its schematic, and its inductance at 1 MHz is 4.34 to 5.29 mH with a Q of 41 to 104 over the corners (gyrator bench on the extraction). It covers 58,031 um2. The DRC of signoff runs the kit's KLayout deck,
 which holds the latch-up rule LU.b and the wide-metal spacing rules.
 
 .. image:: gyrator.png
@@ -325,11 +336,31 @@ Item                    Figure and reason
 ======================= ==========================================================
 hd3_stretch             -43.1 dBc at ss_cold against the stretch row's -45 dBc
                         (the binding -38 dBc is met). The mirror masters sit
-                        25 mV above saturation under a 25 mV swing.
-edge_mismatch_sigma     the edge row holds over 8 samples (0.967 to 1.031 MHz),
-                        but its sigma of 2.0% misses the plan's 0.8%. The triode
-                        pair's threshold over its 0.17 V overdrive sets most of
-                        it (design failures, section 17, three attempts).
+                        25 mV above saturation at ss_cold with no signal and
+                        reach triode at the swing's peaks.
+mirror_headroom         -41.5 mV at ss_cold and -36.6 to -40.4 mV at the other
+                        corners against 50 mV, on xg1's mirror from xn (its
+                        master and the copy into can) at the peak of a 100 mVpp
+                        input at 900 kHz.
+twotone_im3             -26.2 dBc at ss_cold, -29.5 at ss_hot, -31.1 at tt,
+                        -33.4 at ff_hot and -34.0 at ff_cold against -40 dBc.
+                        The mirror masters leave saturation at the peaks of the
+                        two tones' sum. A redesign that raised the masters met
+                        the row but missed the pass gain (design failures,
+                        section 24).
+edge_sigma              the edge's sigma over mean is 2.02% over the 8 samples
+                        at tt (0.962 to 1.026 MHz) against 0.8%. The triode
+                        pair's threshold over its overdrive and the common-mode
+                        amplifier's offset set most of it (design failures,
+                        sections 17 and 24).
+edge_sigma_ff_cold      3.51% over the 8 samples at ff_cold (0.930 to
+                        1.040 MHz) against 1.0%. The tuned triode overdrive is
+                        lowest there, so the same mismatch spreads the edge
+                        most.
+edge_mismatch_ff_cold   1 of the 8 samples at ff_cold lies outside 0.96 to
+                        1.04 MHz (0.930 MHz), from the same spread.
+edge_mismatch_sigma     the plan's sigma of 0.8% at tt and 1.0% at ff_cold,
+                        which the two sigma rows carry.
 excess_phase            0.55 to 1.27 degrees a cell at 1 MHz against the plan's
                         0.5 degree. The model carries it, so the test-mode ratio
                         and the edge follow.
@@ -338,18 +369,4 @@ slicer_input            the slicer compares n3p with n1p, so the common-mode
                         10.6 mV over mismatch.
 gyrator_bench_bias      the gyrator's own bench takes its bias lines from an
                         operating point typed into its configuration.
-edge_sigma              the edge's sigma over mean is 2.04% over the 8 samples
-                        at tt against 0.8%, from the same cause as
-                        edge_mismatch_sigma.
-edge_sigma_ff_cold      the edge's sigma over mean is 3.88% over the 8 samples
-                        at ff_cold against 1.0%. The tuned triode overdrive is
-                        lowest there, so the same threshold mismatch spreads the
-                        edge most.
-edge_mismatch_ff_cold   3 of the 8 samples at ff_cold lie outside 0.96 to
-                        1.04 MHz (0.934, 1.051 and 1.053 MHz).
-ci_time                 CI took 35 min 32 s on 8 cores against its aim of 30.
-                        The testmode bench, with the counter's clock under d_cosim,
-                        runs at 5 corners and 4 mismatch samples and sets the length.
-                        Its record was then cut from 122 us to 60 us, which takes
-                        about 3.5 min off each run, and CI has not been timed since.
 ======================= ==========================================================

@@ -266,8 +266,8 @@ script, benches and test-mode waveforms were read against the margin budgets
 of the tatune architecture, section 10. The table lists the cases on the edge
 spread, the linearity near the edge, the offset, the layout and the rule
 measure. S marks a case that costs yield or linearity in a product, and M one
-of report or layout. Figures come from the CI run of this tree, schematic cells with the
-drawn gyrator extracted, unless stated.
+of report or layout. Figures come from the CI run of this tree, schematic
+cells with the drawn gyrator extracted, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +286,11 @@ drawn gyrator extracted, unless stated.
      - S
      - Not fixed. The edge is now run over 8 samples at ff_cold as well, with
        sigma rows at tt and ff_cold. A redesign with three times the triode
-       area did not lower the sigma, because the common-mode amplifier's
-       offset moves the transconductance (design failures, sections 17 and
-       24). Sigma is {EDGE_TT} at tt and {EDGE_FFC} at ff_cold, and the two
-       channels of an I/Q pair differ by {IQ_EDGE} in edge (datasheet,
-       section 4).
+       area hardly lowered the sigma at tt, since the common-mode
+       amplifier's offset moves the transconductance as well (design
+       failures, sections 17 and 24). Sigma is 2.02% at tt and 3.51% at
+       ff_cold, and the edges of an I/Q pair differ by 3.16% sigma over 4
+       pairs (datasheet, section 4.1).
      - edge_mismatch (tt) and edge_mismatch_ff_cold, edge_sigma and
        edge_sigma_ff_cold, all of 8 samples and listed in signoff/pending
    * - M2
@@ -300,10 +300,10 @@ drawn gyrator extracted, unless stated.
      - S
      - Not fixed. The headroom bench now probes every mirror master, copy and
        cascode at the peak of a 100 mVpp input at 900 kHz, and a two-tone
-       bench runs the transistors. The least headroom is {HEAD} and the IM3
-       is {IM3} over the corners. A redesign that raised the masters brought
-       IM3 to -47 dBc or better but missed the pass gain (design failures,
-       section 24).
+       bench runs the transistors. The least headroom is -41.5 mV (ss_cold),
+       and the IM3 runs from -26.2 dBc at ss_cold to -34.0 dBc at ff_cold. A
+       redesign that raised the masters brought IM3 to -47 dBc or better but
+       missed the pass gain (design failures, section 24).
      - mirror_headroom and twotone_im3 at every corner, listed in
        signoff/pending
    * - M7
@@ -311,13 +311,18 @@ drawn gyrator extracted, unless stated.
        neither the README nor the datasheet.
      - M
      - make results writes its mean and 3 sigma with the run into both. The
-       CI run gives a mean of {OFF_MEAN} and a 3 sigma of {OFF_3S}.
+       CI run gives a mean of 1.84 mV and a 3 sigma of 18.18 mV.
      - offset (8 samples at tt), printed only
    * - M8
      - The triode pair stood in one row as one unit a device, and the mirror
        copies sat in another row than their masters.
      - M
-     - {M8_FIX}
+     - The gyrator is redrawn. Each triode device is two units in two adjacent
+       rows, so both devices share one centroid in x and y, and the sinks'
+       copies stand in the masters' row, interleaved with them. The triode is
+       now 1.36 um in two fingers in every cell, as the kit's generator draws
+       it. The block grew to 58,031 um2, and its inductance moved by 0.1 to
+       0.2%.
      - the gyrator's drc, lvs and own rows (signoff/gyrator.toml), and every
        filter bench on its extraction
    * - M9

@@ -77,45 +77,50 @@ signoff/gyrator.toml.
 <!-- results begin -->
 | Row | Limit | Unit | Typical | Worst | At | Status |
 |---|---|---|---|---|---|---|
-| edge | 0.96 to 1.04 | MHz | 1.00254 | 1.00842 | ss_hot | met |
-| stopband | at least 18 | dB | 22.826 | 22.664 | ff_hot | met |
-| noise | at most 250 | uV | 125.2 | 150.89 | ff_hot | met |
-| noise_stretch | at most 180 | uV | 125.2 | 150.89 | ff_hot | met (stretch) |
-| hd3 | at most -38 | dBc | -47.84 | -43.11 | ss_cold | met |
-| hd3_stretch | at most -45 | dBc | -47.84 | -43.11 | ss_cold | missed (stretch) |
-| cm_phase_margin | at least 55 | deg | 86.45 | 84.87 | ff_cold | met |
-| testmode_start | at most 20 | us | 8.773 | 11.188 | ff_hot | met |
-| testmode_edge | at most 3 | % | 0.21 | 0.428 | ff_hot | met |
+| edge | 0.96 to 1.04 | MHz | 1.00154 | 1.00751 | ss_hot | met |
+| stopband | at least 18 | dB | 22.806 | 22.644 | ff_hot | met |
+| noise | at most 250 | uV | 125.26 | 151.02 | ff_hot | met |
+| noise_stretch | at most 180 | uV | 125.26 | 151.02 | ff_hot | met (stretch) |
+| hd3 | at most -38 | dBc | -47.82 | -43.11 | ss_cold | met |
+| hd3_stretch | at most -45 | dBc | -47.82 | -43.11 | ss_cold | missed (stretch) |
+| cm_phase_margin | at least 55 | deg | 86.44 | 84.87 | ff_cold | met |
+| testmode_start | at most 20 | us | 8.769 | 11.194 | ff_hot | met |
+| testmode_edge | at most 3 | % | 0.177 | 0.461 | ff_hot | met |
 | power | at most 1.2 | mW | 0.6674 | 0.6674 | tt | met |
 | function_tt_pass | -1 to 1 | dB | -0.21 | -0.21 | tt | met |
-| function_tt_reject | at least 18 | dB | 23.021 | 23.021 | tt | met |
-| function_pass | -1 to 1 | dB | -0.21 | -0.434 | ff_cold | met |
-| function_reject | at least 18 | dB | 23.021 | 22.8 | ff_cold | met |
-| loop_phase_margin | at least 55 | deg | 62.55 | 57.67 | ff_cold | met |
-| startup | at most 10 | us | 1.063 | 1.597 | ss_hot | met |
-| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96697 | tt sample 8 | met |
-| testmode_mismatch | at most 20 | us |  | 11.506 | tt sample 2 | met |
+| function_tt_reject | at least 18 | dB | 23.004 | 23.004 | tt | met |
+| function_pass | -1 to 1 | dB | -0.21 | -0.43 | ff_cold | met |
+| function_reject | at least 18 | dB | 23.004 | 22.782 | ff_cold | met |
+| loop_phase_margin | at least 55 | deg | 62.54 | 57.65 | ff_cold | met |
+| startup | at most 10 | us | 1.071 | 1.577 | ss_hot | met |
+| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96226 | tt sample 8 | met |
+| testmode_mismatch | at most 20 | us |  | 11.615 | tt sample 2 | met |
 | offset | none | mV | | | | printed only, no limit |
-| model_edge | at most 2 | % | 0.0423092 | 0.0578493 | ff_hot | met |
+| model_edge | at most 2 | % | 0.0348823 | 0.0483599 | ff_hot | met |
 | counter_bench | at most 0 |  | 0 | 0 | tt | met |
 | counter_reset | at most 0 |  | 0 | 0 | tt | met |
 | flow_slack | at least 0 | ns | 0.1506 | 0.1506 | tt | met |
 | flow_routing | at most 0 |  | 0 | 0 | tt | met |
 | cm_dip_recovery | at most 10 | us |  | 0.014 | ss_cold | met |
 | follower_headroom | at least 50 | mV | 376.4 | 283.8 | ff_hot | met |
+| mirror_headroom | at least 50 | mV | -40.4 | -41.5 | ss_cold | missed |
+| twotone_im3 | at most -40 | dBc | -31.14 | -26.15 | ss_cold | missed |
 | xtest_headroom | at least 50 | mV | 342.3 | 218 | ff_hot | met |
-| testmode_amplitude | 30 to 120 | mV | 61.31 | 47.85 | ss_cold | met |
-| testmode_growth | at least 110000 | 1/s | 293700 | 238100 | ff_hot | met |
-| testmode_hysteresis | 0 to 0.2 |  | 0.1381 | 0.1506 | ss_cold | met |
-| model_edge_window | 0.96 to 1.04 | MHz | 1.00212 | 1.00861 | ss_hot | met |
-| testmode_count | -1 to 1 |  | 0.203 | 0.31 | ff_hot | met |
+| testmode_amplitude | 30 to 120 | mV | 61.08 | 47.64 | ss_cold | met |
+| testmode_growth | at least 110000 | 1/s | 292600 | 237000 | ff_hot | met |
+| testmode_hysteresis | 0 to 0.2 |  | 0.1386 | 0.1512 | ss_cold | met |
+| model_edge_window | 0.96 to 1.04 | MHz | 1.00119 | 1.00752 | ss_hot | met |
+| testmode_count | -1 to 1 |  | 0.213 | 0.327 | ff_hot | met |
+| edge_mismatch_ff_cold | 0.96 to 1.04 | MHz |  | 0.93005 | ff_cold sample 8 | missed |
+| edge_sigma | at most 0.008 |  |  | 0.0201571 | tt, sigma/mean of 8 samples | missed |
+| edge_sigma_ff_cold | at most 0.01 |  |  | 0.0350798 | ff_cold, sigma/mean of 8 samples | missed |
 | rppd_noise | 0.9 to 1.1 |  | 1 | 1.00001 | ss_cold | met |
 | rhigh_noise | 0.9 to 1.1 |  | 1.0018 | 1.00337 | ss_cold | met |
 <!-- results end -->
 
 <!-- offset begin -->
 
-The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of -1.67 mV and a 3 sigma of 23.92 mV, with samples from -11.41 to 11.07 mV (signoff sim of the offset bench at tt on this tree, schematic cells with the extracted gyrator).
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 1.84 mV and a 3 sigma of 18.18 mV, with samples from -5.26 to 13.31 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
 
 <!-- offset end -->
 
