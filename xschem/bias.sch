@@ -206,4 +206,3 @@ C {lab_pin.sym} 800 930 0 1 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW10 model=cparasitic C=6f spiceprefix=X}
 C {lab_pin.sym} 900 870 0 1 {name=l127 lab=vbg}
 C {lab_pin.sym} 900 930 0 1 {name=l128 lab=vss}
-T {Written by typeout.py from its device table} 0 980 0 0 0.2 0.2 {}

@@ -343,4 +343,3 @@ C {lab_pin.sym} 1600 710 0 1 {name=l226 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1700 680 0 0 {name=CW18 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1700 650 0 1 {name=l227 lab=gc}
 C {lab_pin.sym} 1700 710 0 1 {name=l228 lab=vss}
-T {Written by typeout.py from its device table} 0 760 0 0 0.2 0.2 {}

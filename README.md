@@ -153,7 +153,7 @@ klayout (requirements.txt).
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells: gm_cell, gm_term, gm_return, gm_test, cmfb, bias, buffer, slicer; typeout.py writes bias and gm_test from their device tables |
+| xschem/ | leaf cells: gm_cell, gm_term, gm_return, gm_test, cmfb, bias, buffer, slicer |
 | netlist/ | ladder, gyrator and top level as SPICE subcircuits |
 | rtl/ | the test counter in SystemVerilog, its self-checking testbench and its reset test |
 | flow/ | the counter's OpenROAD flow script, settings and constraints |
