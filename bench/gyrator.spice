@@ -1,7 +1,6 @@
 * tatune gyrator: inductance and Q of the drawn gyrator at 1 MHz
 
-* The gyrator block alone. Its bias lines are ideal sources at the bias
-* cell's operating point of each corner (corner parameters bias_*), the
+* The gyrator block with the bias cell that feeds it in the filter. The
 * common modes of n1 and n3 are held by ideal CMFB loops, and an ideal
 * 40 uS return transconductor stands for the ladder's xgl. A test
 * current drives n1 and n3 is held at AC ground; the inductor's branch
@@ -12,11 +11,7 @@
 vdd    vdd   0  {vdd}
 vtune  vtune 0  dc 0.85
 vtest  test  0  0
-vbp    vbp   0  {vdd - bias_vbp}
-vbpc   vbpc  0  {vdd - bias_vbpc}
-vbn    vbn   0  {bias_vbn}
-vbs    vbs   0  {bias_vbs}
-vcm    vcm   0  {bias_vcm}
+xbias  vbp vbpc vbn vbnc vbs vcm vdd 0 bias
 
 xgy    n1p n1n n3p n3n nlp nln cmfb1 cmfb3 test vtune vcm vbp vbpc vbn vbs vdd 0 gyrator
 

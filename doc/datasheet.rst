@@ -367,6 +367,4 @@ excess_phase            0.55 to 1.27 degrees a cell at 1 MHz against the plan's
 slicer_input            the slicer compares n3p with n1p, so the common-mode
                         difference of n3 and n1 moves its threshold by up to
                         10.6 mV over mismatch.
-gyrator_bench_bias      the gyrator's own bench takes its bias lines from an
-                        operating point typed into its configuration.
 ======================= ==========================================================

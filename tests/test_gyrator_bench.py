@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
 # test_gyrator_bench.py  Tuning and L, Q arithmetic of the gyrator deck
 # ------------------------------------------------------------------
-# bench/gyrator.spice runs on an ideal stand-in for the gyrator block: a
-# forward G of 40 uS at vtune = 0.8 V, CL and a loss on each side of nl,
-# and a termination across n1 that the deck must leave out.
+# bench/gyrator.spice runs on ideal stand-ins for the gyrator block and its
+# bias cell: a forward G of 40 uS at vtune = 0.8 V, CL and a loss on each
+# side of nl, and a termination across n1 that the deck must leave out.
 import math
 import re
 import shutil
@@ -22,7 +22,18 @@ VTUNE = 0.8        # where the stand-in's forward G is 40 uS
 
 L_MH = CL / 2 / G**2 * 1e3
 Q = 2 * math.pi * 1e6 * CL / G_NL
-PARAMS = ".param vdd=1.2 bias_vbp=0.55 bias_vbpc=0.74 bias_vbn=0.39 bias_vbs=0.23 bias_vcm=0.55\n"
+PARAMS = ".param vdd=1.2\n"
+
+BIAS = """
+.subckt bias vbp vbpc vbn vbnc vbs vcm vdd vss
+vbp   vdd vbp  0.55
+vbpc  vdd vbpc 0.74
+vbn   vbn  vss 0.39
+vbnc  vbnc vss 0.52
+vbs   vbs  vss 0.23
+vcm   vcm  vss 0.55
+.ends bias
+"""
 
 
 def gyrator(g_at_vtune):
@@ -47,7 +58,7 @@ rt3n  n3n vss {1 / G}
 def run_deck(tmp_path, cells):
     deck = (ROOT / "bench" / "gyrator.spice").read_text()
     title, rest = deck.split("\n", 1)
-    (tmp_path / "run.sp").write_text(f"{title}\n{PARAMS}{cells}{rest}")
+    (tmp_path / "run.sp").write_text(f"{title}\n{PARAMS}{BIAS}{cells}{rest}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
                             text=True, timeout=120)
@@ -55,10 +66,10 @@ def run_deck(tmp_path, cells):
     return result, figures
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_is_installed():
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the deck cannot be run"
 
 
-@needs_ngspice
 def test_known_inductor(tmp_path):
     result, figures = run_deck(tmp_path, gyrator(G))
     assert "l_mh" in figures, result.stdout + result.stderr
@@ -68,7 +79,6 @@ def test_known_inductor(tmp_path):
     assert figures["q_abs"] == pytest.approx(Q, rel=0.02)
 
 
-@needs_ngspice
 def test_forward_g_out_of_reach_prints_no_inductance(tmp_path):
     # a fifth of the G: 40 uS lies beyond vdd - 0.05 V
     result, figures = run_deck(tmp_path, gyrator(G / 5))
@@ -76,7 +86,6 @@ def test_forward_g_out_of_reach_prints_no_inductance(tmp_path):
     assert "l_mh" not in figures and "q" not in figures
 
 
-@needs_ngspice
 def test_missing_gyrator_prints_no_inductance(tmp_path):
     result, figures = run_deck(tmp_path, "")
     assert "l_mh" not in figures and "q" not in figures
