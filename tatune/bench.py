@@ -3,102 +3,15 @@
 # ------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
 
-from . import measure, trim
-from .raw import read_traces
-
-ROOT = Path(__file__).resolve().parents[1]
-RIPPLE_EDGE = 770.7e3
-VTUNE_LOW = 0.55
-VTUNE_HEADROOM = 0.05
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"^(error|fatal)|timestep too small|simulation interrupted|could not", re.I | re.M)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------
-# One ngspice run in the signoff folder
-# ------------------------------------------------------------------
-
-class Run:
-    def __init__(self):
-        try:
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.header = Path(os.environ["SIGNOFF_HEADER"])
-            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            raise BenchError(f"{missing} is not set: run the bench through signoff") from None
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self._spiceinit()
-
-    def _spiceinit(self):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-        lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-    def deck(self, name, params, netlist=None, tag=None, cells=None):
-        """Write bench/NAME.spice with models, cells, netlist and parameters."""
-        body = (ROOT / "bench" / f"{name}.spice").read_text().splitlines()
-        title, rest = body[0], body[1:]
-        top = netlist or ROOT / "netlist" / "tatune.spice"
-        head = [title,
-                f".include {self.header}",
-                f".include {cells or self.netlist}",
-                f".include {top}",
-                f".include {ROOT / 'bench' / 'replica.spice'}",
-                ".option method=gear reltol=1e-4",
-                *(f".param {key}={value:.6g}" for key, value in params.items())]
-        path = self.folder / f"{tag or name}.spice"
-        path.write_text("\n".join(head + rest) + "\n")
-        return path
-
-    def simulate(self, name, params, netlist=None, tag=None, cells=None):
-        """Run one deck and return its printed figures."""
-        path = self.deck(name, params, netlist, tag, cells)
-        log = path.with_suffix(".log")
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        log.write_text(result.stdout + result.stderr)
-        text = result.stdout + result.stderr
-        if result.returncode != 0 or FAILURE.search(text):
-            line = next((l for l in text.splitlines() if FAILURE.search(l)), f"exit {result.returncode}")
-            raise BenchError(f"{path.name}: {line.strip()} (see {log})")
-        figures = {}
-        for line in result.stdout.splitlines():
-            if match := FIGURE.match(line):
-                figures[match[1]] = float(match[2])
-        return figures
-
-    def traces(self, raw, names, plot=None):
-        return read_traces(self.folder / raw, names, plot=plot)
-
-    # --------------------------------------------------------------
-    # Tuning voltage from the replica section
-    # --------------------------------------------------------------
-    def tune(self):
-        def replica_edge(vtune):
-            self.simulate("trim", {"vtune": vtune})
-            data = self.traces("trim.raw", ["v(x1.rop)", "v(x1.ron)"])
-            return measure.edge_3db(data["frequency"], data["v(x1.rop)"] - data["v(x1.ron)"])
-
-        vtune, steps = trim.search(replica_edge, VTUNE_LOW, self.vdd - VTUNE_HEADROOM, RIPPLE_EDGE)
-        print(f"vtune_v = {vtune:.4f}")
-        print(f"trim_steps = {steps}")
-        return vtune
-
-
-def differential(data, positive, negative):
-    return data[positive] - data[negative]
+from . import counter, measure, trim
+from .characterise import ladder
+from .run import ROOT, BenchError, Run, differential
 
 
 # ------------------------------------------------------------------
@@ -199,8 +112,8 @@ def testmode(run):
                                       RESONANCE_LOW, RESONANCE_HIGH)
 
     # counter under d_cosim, compiled here and read back at the end
-    from . import counter
     cosim = counter.cosim_setup(run.folder, run.vdd)
+    counter_section(run, True)
 
     run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": TESTMODE_RECORD, **cosim}, top)
     data = run.traces("testmode.raw", TESTMODE_NODES)
@@ -214,7 +127,6 @@ def testmode(run):
     trips = measure.trip_band(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), data["v(osc)"], TESTMODE_STEP)
 
     # ratio of the model characterised at this corner and tuning, at its settled amplitude
-    from .characterise import ladder
     model = ladder(run, vtune)
     oscillation = model.testmode_oscillation()
     ratio = model.edge_hz() / oscillation.frequency
@@ -252,6 +164,22 @@ def testmode(run):
     print(f"counter_pass = {result.passed}")
 
 
+def start(run):
+    vtune = run.tune()
+    counter_section(run, False)
+    run.simulate("testmode", {"vtune": vtune, "step": TESTMODE_LEVEL, "record": START_RECORD},
+                 testmode_top(run), tag="start")
+    data = run.traces("testmode.raw", TESTMODE_NODES)
+    time = data["time"]
+    check_test_pin(time, data["v(test)"], run.vdd)
+    swing = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), TESTMODE_STEP)
+    across = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
+    print(f"start_us = {(swing.start_time - TESTMODE_STEP) * 1e6:.3f}")
+    print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
+    print(f"amplitude_n3_mvpp = {across.amplitude_pp * 1e3:.2f}")
+    print(f"swing_khz = {swing.frequency / 1e3:.3f}")
+
+
 # ---------------------------------------------------------------- test-mode set-up
 # Under mismatch the test pin's own edge rings the resonance above half of
 # xtest's clip point, so the initial growth comes from the linearised test
@@ -260,16 +188,19 @@ def testmode(run):
 # The record ends at 60 us so that its last fifth, where the amplitude,
 # period and trip levels are read, starts after the counter's clock stops
 # (45.1 us). At ff_hot, the slowest start, the envelope is within 0.2% of
-# its final swing by 28 us.
+# its final swing by 28 us, so the start bench, which has no counter, stops
+# at 30 us.
 
-TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
-TESTMODE_STEP   = 2e-6
-TESTMODE_LEVEL  = 10e-3
-TESTMODE_RECORD = 60e-6
-TEST_ASSERTED   = 0.5e-6
-RESONANCE_LOW   = 0.6e6
-RESONANCE_HIGH  = 1.4e6
-STANDARD_CELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+TESTMODE_NODES   = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
+TESTMODE_STEP    = 2e-6
+TESTMODE_LEVEL   = 10e-3
+TESTMODE_RECORD  = 60e-6
+TESTMODE_COUNTER = "testmode_counter.spice"
+START_RECORD     = 30e-6
+TEST_ASSERTED    = 0.5e-6
+RESONANCE_LOW    = 0.6e6
+RESONANCE_HIGH   = 1.4e6
+STANDARD_CELLS   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def testmode_top(run):
@@ -280,6 +211,12 @@ def testmode_top(run):
     top = run.folder / "testmode_top.spice"
     top.write_text(f".include {ROOT / 'netlist' / 'tatune.spice'}\n.include {cells}\n")
     return top
+
+
+def counter_section(run, counted):
+    """The testmode deck's counter in the run folder, or a comment in its place."""
+    text = (ROOT / "bench" / TESTMODE_COUNTER).read_text() if counted else "* no counter in this run\n"
+    (run.folder / TESTMODE_COUNTER).write_text(text)
 
 
 def check_test_pin(time, level, vdd):
@@ -906,6 +843,7 @@ BENCHES = {
     "function": function,
     "power": power,
     "testmode": testmode,
+    "start": start,
     "offset": deck_only("offset", ["vout_offset_mv"]),
     "cmfb": cmfb,
     "loops": loops,

@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 from . import measure, trim
-from .bench import ROOT, BenchError, Run, differential
+from .cell_measure import current_limit, excess_phase, transconductance
 from .model import Cell, Ladder, ModelError, Spectrum, Stage
 from .raw import RawFileError, read_traces
-from .xtest import current_limit, excess_phase, transconductance
+from .run import ROOT, BenchError, Run, differential
 
 REFERENCE_HZ  = 1e3
 CAP_HZ        = 1e6

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from tatune.bench import BenchError, break_flat, break_loop, follower_paths, loop_margin, settling
+from tatune.bench import break_flat, break_loop, follower_paths, loop_margin, settling
+from tatune.run import BenchError
 
 FREQUENCY = np.logspace(3, 9, 2001)
 

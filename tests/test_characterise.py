@@ -9,11 +9,11 @@ import numpy as np
 import pytest
 
 from tatune import characterise
-from tatune.bench import Run
 from tatune.characterise import (CharacteriseError, assemble, at, capacitance, capacitor_lines, coherence,
                                  density, figure, hd3_of_cubic, odd_fit, rms, stage)
 from tatune.model import Ladder
 from tatune.raw import RawFileError
+from tatune.run import Run
 
 ROOT      = Path(__file__).resolve().parents[1]
 G         = 40e-6

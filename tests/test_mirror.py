@@ -5,7 +5,8 @@ import re
 
 import pytest
 
-from tatune.bench import BenchError, Mos, least_margins, mos_devices, saturated_devices
+from tatune.bench import Mos, least_margins, mos_devices, saturated_devices
+from tatune.run import BenchError
 
 # ---------------------------------------------------------------- schematic style
 # gm_cell holds one device of every kind, the inverter on test included.

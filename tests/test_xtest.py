@@ -6,9 +6,10 @@ import math
 import numpy as np
 import pytest
 
-from tatune.bench import BenchError
+from tatune.cell_measure import current_limit, excess_phase, transconductance
 from tatune.measure import MeasureError
-from tatune.xtest import clip_point, current_limit, excess_phase, least, main, transconductance
+from tatune.run import BenchError
+from tatune.xtest import clip_point, least, main
 
 FREQUENCY = np.logspace(3, 7, 81)
 DRIVE     = np.linspace(-0.2, 0.2, 201)
