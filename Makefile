@@ -54,9 +54,11 @@ build/layout/gyrator.gds: layout/gyrator.tcl build/xschem/gm_term.spice build/xs
 	done
 
 # ---------------------------------------------------------------- main job
+# The start bench is the testmode deck cut to 30 us, without the counter and
+# the model, so make stays short. The whole testmode bench runs in make test.
 main: deps netlist layout
 	signoff sim signoff/tatune.toml ac --corner tt --samples 0
-	signoff sim signoff/tatune.toml testmode --corner tt --samples 0
+	signoff sim signoff/tatune.toml start --corner tt --samples 0
 
 sim: deps netlist layout
 	signoff sim signoff/tatune.toml $(BENCH) --corner $(CORNER) --samples 0

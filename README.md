@@ -129,7 +129,7 @@ The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages when they are missing, netlists the schematics, draws the gyrator, and runs the ac and testmode benches at the typical corner |
+| `make` | installs the Python packages when they are missing, netlists the schematics, draws the gyrator, and runs the ac bench and a short test-mode start (start bench, 30 us without the counter) at the typical corner |
 | `make test` | the test command: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make sim BENCH=noise CORNER=ff_hot` | one bench at one corner |
 | `make layout` | draws the gyrator in Magic (build/layout/gyrator.gds) |
