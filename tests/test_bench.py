@@ -130,6 +130,44 @@ def test_missing_standard_cells_fail(tmp_path, monkeypatch):
         testmode_top(SimpleNamespace(folder=tmp_path))
 
 
+
+# ---------------------------------------------------------------- counter section
+
+def saved_nodes(text):
+    """Nodes of every .save line, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return {word.lower() for line in joined if line.lower().startswith(".save") for word in line.split()[1:]}
+
+
+def test_testmode_deck_saves_every_node_it_reads():
+    from tatune import counter
+    from tatune.bench import TESTMODE_COUNTER, TESTMODE_NODES
+    from tatune.run import ROOT
+
+    deck = (ROOT / "bench" / "testmode.spice").read_text()
+    section = (ROOT / "bench" / TESTMODE_COUNTER).read_text()
+    assert f".include {TESTMODE_COUNTER}" in deck
+    assert set(TESTMODE_NODES) <= saved_nodes(deck)
+    assert set(counter.COSIM_NODES) <= saved_nodes(section)
+
+
+def test_start_leaves_the_counter_out(tmp_path):
+    from types import SimpleNamespace
+
+    from tatune.bench import TESTMODE_COUNTER, counter_section
+
+    run = SimpleNamespace(folder=tmp_path)
+    counter_section(run, True)
+    assert "d_cosim" in (tmp_path / TESTMODE_COUNTER).read_text()
+    counter_section(run, False)
+    lines = (tmp_path / TESTMODE_COUNTER).read_text().splitlines()
+    assert lines and all(line.startswith("*") for line in lines)
+
 # ---------------------------------------------------------------- follower paths
 # A small hierarchy with every cell that holds followers, two levels deep.
 
