@@ -58,7 +58,8 @@ build/layout/gyrator.gds: layout/gyrator.tcl build/xschem/gm_term.spice build/xs
 # the model, so make stays short. The whole testmode bench runs in make test.
 main: deps netlist layout
 	signoff sim signoff/tatune.toml ac --corner tt --samples 0
-	signoff sim signoff/tatune.toml start --corner tt --samples 0
+	signoff sim records/tatune.toml start --corner tt --samples 0 \
+	  --out build/records/start.tt
 
 sim: deps netlist layout
 	signoff sim signoff/tatune.toml $(BENCH) --corner $(CORNER) --samples 0
