@@ -278,6 +278,15 @@ the oscillation frequency times the model's ratio of f3dB over fosc, so the
 limits for a window of N cycles at 20 MHz are N / 20e6 times 0.96 MHz and
 1.04 MHz over that ratio.
 
+xtest's clipped half limits when one of its follower sinks runs out of
+current, so the clip point is set by that sink's resting current. A slow servo
+holds it to a source of its own from vbn. Quarter copies of the two sinks are
+summed and compared with that source, and the difference drives a share of the
+follower's extra current. The clip point then rests on one small current and
+the copies' matching, not on the difference of the larger fold and sink
+currents. The servo settles within 2.5 us of test rising (testmode transient
+at tt, schematic), ahead of the tester's step.
+
 The table gives the test mode at each corner (testmode bench, the CI run). The
 ratio comes from the model characterised in the same bench at that corner, and
 the counter runs under d_cosim in Icarus on the transistor slicer's output

@@ -366,3 +366,35 @@ Neither the amplifier's nor the mirrors' area moves the spread much, so the
 landed cells stay. A redesign must take the amplifier's tail from a replica
 of the sink and hold the triode's gate-source voltage against the node common
 mode before the triode area can buy the edge spread.
+
+25 Clip current as a difference
+===============================
+
+xtest's clipped half limits when one follower sink (M3) runs out of current,
+and M3's resting current was the fold current less the follower sink and the
+extra current (about 7.4 uA less 0.4 and 5.5 uA). A 3% error in either large
+current moved the clip point by about 15%, which is how a lowered clip sent
+one mismatch sample to 36.7 us (section 18). A servo now holds M3's resting
+current to a source of its own. Quarter copies of M3 on each half's X node sum
+the two sinks' currents, a PMOS mirror returns the sum to a node kg against a
+long NMOS from vbn, and kg drives a servoed share of the extra current. The
+attempts, all on the schematic (xtest bench at tt unless stated):
+
+1. With the copies' drains on the PMOS diode (0.74 V against M3's 0.24 V),
+   M3 carried 2.74 times a quarter copy instead of 4, so it rested at 1.03 uA,
+   the clip point fell to 8.5 mV and the excess phase rose from 1.14 to 2.99
+   degrees. A cascode on vbnc, like the output cascode MCAP, now holds the
+   copies' drains within 12 mV of M3's.
+2. Full-size copies doubled the gate load on X and raised the excess phase to
+   3.24 degrees.
+3. With quarter copies and the whole extra current on kg, the excess phase was
+   1.64 degrees, and the servo's unity gain sat near 6 MHz, close to the
+   mirror's own pole.
+4. The extra current is now split. A fixed share (1.35/1 um) stays on vbn and
+   a long servoed share (0.5/4 um) sits on kg, so the servo crosses unity well
+   below the oscillation. The clip point reads 14.65 mV at tt, 12.25 mV at
+   ss_cold and 18.43 mV at ff_hot, with 1.39, 0.57 and 2.48 degrees of excess
+   phase. In the test-mode transient at tt kg settles within 2.5 us of test
+   rising, ahead of the step, and rises 20 mV as the oscillation grows.
+   Over 4 samples at ss_cold the test mode starts within 5.4 to 10.1 us at
+   48.6 to 58.1 mVpp (testmode bench, testmode_mismatch_ss_cold).
