@@ -326,6 +326,11 @@ def break_loop(text, subckt, instance, net):
 
 def loop_margin(frequency, voltage_ratio, current_ratio):
     """Phase margin in degrees from Middlebrook's two injections; T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    return loop_crossing(frequency, voltage_ratio, current_ratio)[1]
+
+
+def loop_crossing(frequency, voltage_ratio, current_ratio):
+    """Unity-gain frequency and phase margin of the loop from both injections."""
     gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
@@ -337,14 +342,16 @@ def loop_margin(frequency, voltage_ratio, current_ratio):
     phase = np.unwrap(np.angle(gain))
     share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
     at_cross = phase[k] + share * (phase[k + 1] - phase[k])
-    return 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+    crossing = np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k])))
+    return crossing, 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
 
 
-def middlebrook(run, deck, params, netlist, driver, line, current, tag, cells=None):
+def middlebrook(run, deck, params, netlist, driver, line, current, tag, cells=None, sources=("vac", "iac")):
     """Voltage and current injection runs; returns frequency and both ratios."""
-    run.simulate(deck, {**params, "vac": 1, "iac": 0}, netlist, f"{tag}_v", cells)
+    voltage_source, current_source = sources
+    run.simulate(deck, {**params, voltage_source: 1, current_source: 0}, netlist, f"{tag}_v", cells)
     (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_v.raw")
-    run.simulate(deck, {**params, "vac": 0, "iac": 1}, netlist, f"{tag}_i", cells)
+    run.simulate(deck, {**params, voltage_source: 0, current_source: 1}, netlist, f"{tag}_i", cells)
     (run.folder / f"{deck}.raw").replace(run.folder / f"{tag}_i.raw")
     voltage = run.traces(f"{tag}_v.raw", [driver, line])
     injected = run.traces(f"{tag}_i.raw", [current])
@@ -475,12 +482,13 @@ def loops(run):
     buffer = probe_buffer(run)
     top = run.folder / "loops_top.spice"
     top.write_text(f".include {ROOT / 'netlist' / 'tatune.spice'}\n.include {probe}\n.include {buffer}\n")
+    crossings = {}
     frequency, tv, ti = middlebrook(run, "loops", {"vtune": vtune, "drive": 0}, top,
                                     "v(xdut.xp)", "v(xdut.xpl)", "i(v.xdut.vinj)", "loops_x")
-    margin = loop_margin(frequency, tv, ti)
+    crossings["gm_x"] = loop_crossing(frequency, tv, ti)
     frequency, tv, ti = middlebrook(run, "loops", {"vtune": vtune, "drive": 0}, top,
                                     "v(bop)", "v(xbuf.feedback)", "i(v.xbuf.vinj)", "loops_buffer")
-    buffer_margin = loop_margin(frequency, tv, ti)
+    crossings["buffer"] = loop_crossing(frequency, tv, ti)
 
     run.simulate("loops", {"vtune": vtune, "drive": 1, "vac": 0, "iac": 0}, top, "loops_gm")
     data = run.traces("loops.raw", ["i(voap)", "i(voan)"])
@@ -488,11 +496,243 @@ def loops(run):
     frequency = data["frequency"]
     phase = np.degrees(np.unwrap(np.angle(gm)))
     lag = phase[0] - np.interp(6.0, np.log10(frequency), phase)
-    print(f"pm_gm_x_deg = {margin:.2f}")
-    print(f"pm_buffer_deg = {buffer_margin:.2f}")
+
+    crossings.update(ladder_loops(run, vtune))
+    for name, (unity, margin) in crossings.items():
+        print(f"ugf_{name}_mhz = {unity / 1e6:.2f}")
+        print(f"pm_{name}_deg = {margin:.2f}")
     print(f"gm_us = {abs(np.interp(3.0, np.log10(frequency), np.abs(gm))) * 1e6:.3f}")
     print(f"gm_excess_deg = {lag:.3f}")
-    print(f"pm_min_deg = {min(margin, buffer_margin):.2f}")
+    worst = min(crossings, key=lambda name: crossings[name][1])
+    print(f"loops worst: {worst}, {crossings[worst][1]:.2f} deg at {crossings[worst][0] / 1e6:.2f} MHz")
+    print(f"pm_min_deg = {crossings[worst][1]:.2f}")
+
+
+# ------------------------------------------------------------------
+# Follower loops inside the ladder
+# ------------------------------------------------------------------
+# Each cell's X node is broken between its drivers and the gates it feeds:
+# every MOS with its gate on X and neither channel end on it moves to
+# X_line, so the diode of X stays on the driver side, as in gm_cell_probe.
+# Every probe stays in the netlist as an ideal 0 V source and a 0 A source,
+# and the runs excite one at a time.
+
+PROBE = """vinj_{name} {node} {node}_line dc 0 ac {{vac_{name}}}
+iinj_{name} 0 {node}_line dc 0 ac {{iac_{name}}}
+"""
+
+# name, parent, instance, X node
+NORMAL_LOOPS = [
+    ("term_xg1_p", "gyrator", "xg1", "xp"),
+    ("term_xg1_n", "gyrator", "xg1", "xn"),
+    ("term_xg3_p", "gyrator", "xg3", "xp"),
+    ("term_xg3_n", "gyrator", "xg3", "xn"),
+    ("return_p",   "ladder",  "xgl", "xp"),
+    ("return_n",   "ladder",  "xgl", "xn"),
+]
+TEST_LOOPS = [
+    ("xtest_clipped_p", "ladder", "xtest", "xap"),
+    ("xtest_clipped_n", "ladder", "xtest", "xan"),
+    ("xtest_linear_p",  "ladder", "xtest", "xbp"),
+    ("xtest_linear_n",  "ladder", "xtest", "xbn"),
+]
+
+# The clipped half reaches its limit when the sink of its starved side
+# (gate on X, drain on S) runs dry, so "near the clip" is the input offset
+# at which that sink keeps a tenth of its quiescent current.
+TEST_PATH     = "x1.xlad.xtest"
+TEST_INPUTS   = (("inp", 1), ("inn", -1))
+CLIPPED_SINKS = (("xap", "sap"), ("xan", "san"))
+CLIP_SHARE    = 0.1
+OFFSET_SPAN   = 0.08
+OFFSET_STEP   = 0.5e-3
+LOOPS_SWEEP   = "1k 1g"
+
+
+class Probe(NamedTuple):
+    name: str
+    driver: str
+    line: str
+    current: str
+
+
+def mos_words(line):
+    """Words of a MOS line (name, drain, gate, source, bulk, model, ...), or None."""
+    words = line.split()
+    if len(words) > 5 and words[0][0] in "xX" and MOS_MODEL.match(words[5].lower()):
+        return words
+    return None
+
+
+def break_gates(text, subckt, node, name):
+    """Move the gates that NODE of SUBCKT feeds to NODE_line, and insert the probe between them."""
+    match = subcircuit(text, subckt)
+    lines, moved, driven = [], 0, 0
+    for line in match[1].splitlines():
+        words = mos_words(line)
+        if words:
+            ends = (words[1].lower(), words[3].lower())
+            if words[2].lower() == node and node not in ends:
+                words[2] = f"{node}_line"
+                line = " ".join(words)
+                moved += 1
+            elif node in ends:
+                driven += 1
+        lines.append(line)
+    if moved == 0 or driven == 0:
+        raise BenchError(f"{node} in {subckt} has {moved} gates and {driven} drivers to break between")
+    body = "\n".join(lines) + "\n" + PROBE.format(name=name, node=node)
+    return text[:match.start()] + body + match[2] + text[match.end(2):]
+
+
+def instance_child(text, parent, instance):
+    """Subcircuit that INSTANCE of PARENT calls, or None when PARENT has no such instance."""
+    for line in subcircuit(text, parent)[1].splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0].lower() == instance:
+            return words[-1].lower()
+    return None
+
+
+def probe_loop(cells, tops, name, parent, instance, node):
+    """Break NODE of INSTANCE in place; returns the cells and the probe's vectors.
+
+    A parent among the cells gets a copy of the child for this instance (or,
+    when drawn and extracted flat, the break on the instance's own net). A
+    parent above the cells needs a child used by that instance alone.
+    """
+    path = {"gyrator": "x1.xlad.xgy", "ladder": "x1.xlad"}[parent]
+    if parent == "ladder":
+        child = instance_child(tops, parent, instance)
+        calls = re.findall(r"(?im)^x\S*\s.*\s%s\s*$" % re.escape(child or "-"), cells + "\n" + tops)
+        if child is None or len(calls) != 1:
+            raise BenchError(f"{instance} in {parent} is not the only instance of its cell")
+        cells = break_gates(cells, child, node, name)
+        where = f"{path}.{instance}"
+        return cells, Probe(name, f"v({where}.{node})", f"v({where}.{node}_line)", f"i(v.{where}.vinj_{name})")
+
+    child = instance_child(cells, parent, instance)
+    if child is None:
+        flat = f"{instance}_{node}"
+        cells = break_gates(cells, parent, flat, name)
+        return cells, Probe(name, f"v({path}.{flat})", f"v({path}.{flat}_line)", f"i(v.{path}.vinj_{name})")
+
+    copy = f"{child}_{instance}"
+    if not re.search(r"(?im)^\.subckt\s+%s\s" % re.escape(copy), cells):
+        body = subcircuit(cells, child)
+        cells += "\n" + re.sub(r"(?i)^(\.subckt\s+)%s\b" % re.escape(child), rf"\g<1>{copy}", body[1], count=1)
+        cells += f".ends {copy}\n"
+        match = subcircuit(cells, parent)
+        head = re.sub(r"(?im)^(%s\s.*\s)%s(\s*)$" % (re.escape(instance), re.escape(child)),
+                      rf"\g<1>{copy}\g<2>", match[1], count=1)
+        cells = cells[:match.start()] + head + cells[match.end(1):]
+    cells = break_gates(cells, copy, node, name)
+    where = f"{path}.{instance}"
+    return cells, Probe(name, f"v({where}.{node})", f"v({where}.{node}_line)", f"i(v.{where}.vinj_{name})")
+
+
+def offset_inputs(cells, subckt="gm_test"):
+    """An ideal DC offset in series with the gates on the cell's inputs, set by xtest_offset."""
+    match = subcircuit(cells, subckt)
+    lines, moved = [], 0
+    signs = dict(TEST_INPUTS)
+    for line in match[1].splitlines():
+        words = mos_words(line)
+        if words and words[2].lower() in signs:
+            words[2] = f"{words[2].lower()}_offset"
+            line = " ".join(words)
+            moved += 1
+        lines.append(line)
+    if moved == 0:
+        raise BenchError(f"no gate of {subckt} sits on {' or '.join(signs)}")
+    added = ["voffset offset 0 dc {xtest_offset}"]
+    added += [f"eoffset_{port} {port}_offset {port} offset 0 {sign}" for port, sign in TEST_INPUTS]
+    body = "\n".join(lines + added) + "\n"
+    return cells[:match.start()] + body + match[2] + cells[match.end(2):]
+
+
+def clipped_sinks(cells, subckt="gm_test"):
+    """Devices of each clipped side's sink, by their gate on X and a channel end on S."""
+    sinks = []
+    for node, source in CLIPPED_SINKS:
+        names = []
+        for line in subcircuit(cells, subckt)[1].splitlines():
+            words = mos_words(line)
+            if words and words[2].lower() == node and source in (words[1].lower(), words[3].lower()):
+                names.append(f"@n.{TEST_PATH}.{words[0].lower()}.n{words[5].lower()}[ids]")
+        if not names:
+            raise BenchError(f"no sink of {subckt} between {node} and {source}")
+        sinks.append(names)
+    return sinks
+
+
+def loops_control(run, probes, sweep=None):
+    """The analysis of loops_ladder: the ac sweep of every probe, or the offset sweep of the sinks."""
+    if sweep:
+        lines = [".control", f"save v({TEST_PATH}.offset) " + " ".join(name for names in sweep for name in names),
+                 f"dc v.{TEST_PATH}.voffset 0 {OFFSET_SPAN:g} {OFFSET_STEP:g}",
+                 "write loops_ladder.raw", ".endc"]
+    else:
+        vectors = " ".join(vector for probe in probes for vector in probe[1:])
+        lines = [".control", f"ac dec 20 {LOOPS_SWEEP}", f"write loops_ladder.raw {vectors}", ".endc"]
+    (run.folder / "loops_ladder_control.spice").write_text("\n".join(lines) + "\n")
+
+
+def near_clip(run, top, cells, params, sinks):
+    """Input offset at which the starved sink of the clipped half keeps CLIP_SHARE of its current."""
+    loops_control(run, [], sinks)
+    run.simulate("loops_ladder", params, top, "loops_offset", cells)
+    names = [f"i({name})" for group in sinks for name in group]
+    data = read_traces(run.folder / "loops_ladder.raw", [f"v({TEST_PATH}.offset)"] + names, sweep=False)
+    offset = data[f"v({TEST_PATH}.offset)"]
+    shares = []
+    for group in sinks:
+        current = np.abs(sum(data[f"i({name})"] for name in group))
+        if current[0] <= 0:
+            raise BenchError("a sink of the clipped half carries no current at the operating point")
+        shares.append(current / current[0])
+    least = np.minimum(*shares)
+    below = np.flatnonzero(least <= CLIP_SHARE)
+    if below.size == 0 or below[0] == 0:
+        raise BenchError(f"the clipped half keeps {least.min():.2f} of its sink current over the offset sweep")
+    k = below[0]
+    share = (least[k - 1] - CLIP_SHARE) / (least[k - 1] - least[k])
+    return offset[k - 1] + share * (offset[k] - offset[k - 1])
+
+
+def ladder_loops(run, vtune):
+    """Unity-gain frequency and margin of every follower loop inside the ladder, by name."""
+    top = testmode_top(run)
+    cells = run.netlist.read_text()
+    sinks = clipped_sinks(cells)
+    tops = "\n".join((ROOT / "netlist" / name).read_text() for name in ("tatune.spice", "ladder.spice"))
+    probes = []
+    for name, parent, instance, node in NORMAL_LOOPS + TEST_LOOPS:
+        cells, probe = probe_loop(cells, tops, name, parent, instance, node)
+        probes.append(probe)
+    cells = offset_inputs(cells)
+    path = run.folder / "loops_cells.spice"
+    path.write_text(cells)
+
+    quiet = {f"{kind}_{probe.name}": 0 for probe in probes for kind in ("vac", "iac")}
+    normal = {"vtune": vtune, "testmode": 0, "xtest_offset": 0, **quiet}
+    test = {**normal, "testmode": 1}
+    offset = near_clip(run, top, path, test, sinks)
+    print(f"xtest_offset_mv = {offset * 1e3:.2f}")
+    clip = {**test, "xtest_offset": offset}
+
+    loops_control(run, probes)
+    found = {}
+    runs = [(probes[:len(NORMAL_LOOPS)], normal, ""), (probes[len(NORMAL_LOOPS):], test, ""),
+            (probes[len(NORMAL_LOOPS):], clip, "_clip")]
+    for chosen, params, suffix in runs:
+        for probe in chosen:
+            name = probe.name + suffix
+            frequency, tv, ti = middlebrook(run, "loops_ladder", params, top, probe.driver, probe.line,
+                                            probe.current, f"loops_{name}", path,
+                                            (f"vac_{probe.name}", f"iac_{probe.name}"))
+            found[name] = loop_crossing(frequency, tv, ti)
+    return found
 
 
 # ------------------------------------------------------------------
