@@ -125,6 +125,42 @@ def ac(run):
         print(f"phase_{label}_deg = {point.phase_deg:.4f}")
 
 
+# ------------------------------------------------------------------
+# Input common mode
+# ------------------------------------------------------------------
+# The driving stage may sit up to 30 mV off vcm. The tuning is set at vcm,
+# because the replica takes its input from vcm and not from the pins.
+
+INCM_SHIFTS = (-0.03, 0.0, 0.03)
+INCM_FIGURES = ["vcm_v", "xin_source_v", "n1_cm_v", "n3_cm_v"]
+
+
+def incm_label(shift):
+    return f"{'minus' if shift < 0 else 'plus'}{abs(shift) * 1e3:.0f}mv" if shift else "vcm"
+
+
+def incm(run):
+    vtune = run.tune()
+    gains, edges = {}, {}
+    for shift in INCM_SHIFTS:
+        label = incm_label(shift)
+        levels = printed(run, "incm", {"vtune": vtune, "incm": shift}, INCM_FIGURES)
+        (run.folder / "incm.raw").replace(run.folder / f"incm_{label}.raw")
+        data = run.traces(f"incm_{label}.raw", ["v(voutp)", "v(voutn)"])
+        response = differential(data, "v(voutp)", "v(voutn)")
+        gains[shift] = 20 * np.log10(abs(response[0]))
+        edges[shift] = measure.edge_3db(data["frequency"], response)
+        print(f"dc_gain_{label}_db = {gains[shift]:.4f}")
+        print(f"f3db_{label}_mhz = {edges[shift] / 1e6:.5f}")
+        for name, level in zip(INCM_FIGURES, levels):
+            print(f"{name.removesuffix('_v')}_{label}_v = {level:.4f}")
+
+    gain = max(abs(gains[shift] - gains[0.0]) for shift in INCM_SHIFTS)
+    edge = max(abs(edges[shift] / edges[0.0] - 1) for shift in INCM_SHIFTS)
+    print(f"gain_move_db = {gain:.4f}")
+    print(f"edge_move_pct = {edge * 100:.4f}")
+
+
 def printed(run, deck, params, names):
     """Run a deck and return the figures it must print."""
     figures = run.simulate(deck, params)
@@ -1140,6 +1176,7 @@ def cmdip(run):
 
 BENCHES = {
     "ac": ac,
+    "incm": incm,
     "noise": noise,
     "hd3": hd3,
     "twotone": twotone,
