@@ -344,16 +344,16 @@ C {sg13g2_pr/cap_cpara.sym} 1700 680 0 0 {name=CW18 model=cparasitic C=4f spicep
 C {lab_pin.sym} 1700 650 0 1 {name=l227 lab=gc}
 C {lab_pin.sym} 1700 710 0 1 {name=l228 lab=vss}
 T {Loop compensation} 0 800 0 0 0.3 0.3 {}
-T {X of each half to vss, so the follower loop crosses below the fold and source poles, also at the clip} 0 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CXAP model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {X to D across each fold device, so the follower loop bypasses the fold pole and keeps its margin at the clip} 0 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CXAP model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l229 lab=xap}
-C {lab_pin.sym} 0 930 0 1 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 900 0 0 {name=CXAN model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 930 0 1 {name=l230 lab=dap}
+C {sg13g2_pr/cap_cmim.sym} 100 900 0 0 {name=CXAN model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 870 0 1 {name=l231 lab=xan}
-C {lab_pin.sym} 100 930 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CXBP model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 930 0 1 {name=l232 lab=dan}
+C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CXBP model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 1 {name=l233 lab=xbp}
-C {lab_pin.sym} 200 930 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CXBN model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 930 0 1 {name=l234 lab=dbp}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CXBN model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 1 {name=l235 lab=xbn}
-C {lab_pin.sym} 300 930 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 300 930 0 1 {name=l236 lab=dbn}
