@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from tatune.bench import BenchError, break_flat, break_loop, follower_paths, loop_margin, settling
+from tatune.bench import (BenchError, break_flat, break_gates, break_loop, follower_paths, loop_crossing, loop_margin,
+                          offset_inputs, probe_loop, settling)
 
 FREQUENCY = np.logspace(3, 9, 2001)
 
@@ -45,6 +46,13 @@ def test_middlebrook_combination_recovers_the_true_loop():
     assert loop_margin(FREQUENCY, voltage, current) == pytest.approx(analytic_margin(1000, 1e4, 1e7), abs=0.5)
 
 
+def test_crossing_of_a_one_pole_loop():
+    # 1000 / (1 + s/1e4) crosses unity near 10 MHz with 90 degrees to spare
+    unity, margin = loop_crossing(FREQUENCY, two_pole(1000, 1e4, 1e12), np.full(FREQUENCY.size, 1e12 + 0j))
+    assert unity == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(90, abs=1)
+
+
 def test_no_loop_gain_fails():
     with pytest.raises(BenchError):
         loop_margin(FREQUENCY, two_pole(0.5, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j))
@@ -78,6 +86,63 @@ def test_break_of_a_missing_instance_fails():
         break_loop(NETLIST, "ladder", "xcm3", "cmfb3")
     with pytest.raises(BenchError):
         break_loop(NETLIST, "gyrator", "xcm1", "cmfb1")
+
+
+# ---------------------------------------------------------------- follower loops in place
+
+CELL = """.subckt cell inp inn sp xp vss
+XM1P dp inp sp vss sg13_lv_nmos w=10u l=1u ng=2 m=1
+XM3P sp xp vss vss sg13_lv_nmos w=4u l=2u ng=4 m=1
+XMXP xp xp sp vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+XMFP xp vbs dp vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XM5AP cap xp vss vss sg13_lv_nmos w=2u l=2u ng=2 m=1
+.ends
+.subckt pair a b sp xp vss
+xg1 a b sp xp vss cell
+xg3 b a sp xp vss cell
+.ends pair
+"""
+
+
+def test_gates_move_and_the_diode_stays():
+    text = break_gates(CELL, "cell", "xp", "one")
+    assert "XM3P sp xp_line vss vss" in text
+    assert "XM5AP cap xp_line vss vss" in text
+    assert "XMXP xp xp sp vss" in text
+    assert "XMFP xp vbs dp vdd" in text
+    assert "vinj_one xp xp_line dc 0 ac {vac_one}" in text
+    assert "iinj_one 0 xp_line dc 0 ac {iac_one}" in text
+    assert text.index("vinj_one") < text.index(".ends")
+
+
+def test_break_of_an_undriven_or_ungated_node_fails():
+    with pytest.raises(BenchError):
+        break_gates(CELL, "cell", "cap", "one")
+    with pytest.raises(BenchError):
+        break_gates(CELL, "cell", "nowhere", "one")
+
+
+def test_each_instance_gets_its_own_copy():
+    cells = CELL.replace(".subckt pair", ".subckt gyrator").replace(".ends pair", ".ends gyrator")
+    text, probe = probe_loop(cells, "", "first", "gyrator", "xg1", "xp")
+    assert "xg1 a b sp xp vss cell_xg1" in text
+    assert "xg3 b a sp xp vss cell\n" in text
+    assert probe.driver == "v(x1.xlad.xgy.xg1.xp)"
+    assert probe.current == "i(v.x1.xlad.xgy.xg1.vinj_first)"
+    assert text.count("vinj_first") == 1
+
+
+def test_input_offset_sits_in_series_with_the_gates():
+    cell = """.subckt gm_test inp inn vss
+XM1AP dap inp sap vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XM2AN dan inn san vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends
+"""
+    text = offset_inputs(cell)
+    assert "XM1AP dap inp_offset sap vss" in text
+    assert "XM2AN dan inn_offset san vss" in text
+    assert "eoffset_inp inp_offset inp offset 0 1" in text
+    assert "eoffset_inn inn_offset inn offset 0 -1" in text
 
 
 # ---------------------------------------------------------------- settling
