@@ -741,7 +741,8 @@ def ladder_loops(run, vtune):
     top = testmode_top(run)
     cells = run.netlist.read_text()
     sinks = clipped_sinks(cells)
-    tops = "\n".join((ROOT / "netlist" / name).read_text() for name in ("tatune.spice", "ladder.spice"))
+    tops = "\n".join(path.read_text() for path in (ROOT / "netlist" / "tatune.spice", ROOT / "netlist" / "ladder.spice",
+                                                    ROOT / "bench" / "replica.spice"))
     probes = []
     for name, parent, instance, node in NORMAL_LOOPS + TEST_LOOPS:
         cells, probe = probe_loop(cells, tops, name, parent, instance, node)
