@@ -154,6 +154,7 @@ def incm(run):
         print(f"f3db_{label}_mhz = {edges[shift] / 1e6:.5f}")
         for name, level in zip(INCM_FIGURES, levels):
             print(f"{name.removesuffix('_v')}_{label}_v = {level:.4f}")
+        print(f"xin_triode_vgs_{label}_v = {vtune - levels[1]:.4f}")
 
     gain = max(abs(gains[shift] - gains[0.0]) for shift in INCM_SHIFTS)
     edge = max(abs(edges[shift] / edges[0.0] - 1) for shift in INCM_SHIFTS)
