@@ -404,3 +404,17 @@ C {lab_pin.sym} 1900 970 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 940 0 0 {name=CW21 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 2000 910 0 1 {name=l264 lab=kq}
 C {lab_pin.sym} 2000 970 0 1 {name=l265 lab=vss}
+T {Loop compensation} 0 1060 0 0 0.3 0.3 {}
+T {X to D across each fold device, so the follower loop bypasses the fold pole and keeps its margin at the clip} 0 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1160 0 0 {name=CXAP model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1130 0 1 {name=l274 lab=xap}
+C {lab_pin.sym} 0 1190 0 1 {name=l275 lab=dap}
+C {sg13g2_pr/cap_cmim.sym} 100 1160 0 0 {name=CXAN model=cap_cmim w=5.16u l=5.16u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1130 0 1 {name=l276 lab=xan}
+C {lab_pin.sym} 100 1190 0 1 {name=l277 lab=dan}
+C {sg13g2_pr/cap_cmim.sym} 200 1160 0 0 {name=CXBP model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1130 0 1 {name=l278 lab=xbp}
+C {lab_pin.sym} 200 1190 0 1 {name=l279 lab=dbp}
+C {sg13g2_pr/cap_cmim.sym} 300 1160 0 0 {name=CXBN model=cap_cmim w=3.65u l=3.65u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 1130 0 1 {name=l280 lab=xbn}
+C {lab_pin.sym} 300 1190 0 1 {name=l281 lab=dbn}
