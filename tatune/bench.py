@@ -11,6 +11,7 @@ import numpy as np
 
 from . import counter, measure, trim
 from .characterise import ladder
+from .raw import read_traces
 from .run import ROOT, BenchError, Run, differential
 
 
