@@ -264,10 +264,11 @@ written. The table lists the case that held.
 The landed filter was run again on a clean clone and its netlists, layout
 script, benches and test-mode waveforms were read against the margin budgets
 of the tatune architecture, section 10. The table lists the cases on the edge
-spread, the linearity near the edge, the offset, the layout and the rule
-measure. S marks a case that costs yield or linearity in a product, and M one
-of report or layout. Figures come from the CI run of this tree, schematic
-cells with the drawn gyrator extracted, unless stated.
+spread, the linearity near the edge, the test cell, the slicer, the loops, the
+input common mode, the offset, the layout and the rule measure. S marks a case
+that costs yield or linearity in a product, and M one of report or layout.
+Figures come from the CI run of this tree, schematic cells with the drawn
+gyrator extracted, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -305,6 +306,51 @@ cells with the drawn gyrator extracted, unless stated.
        redesign that raised the masters brought IM3 to -47 dBc or better but
        missed the pass gain (design failures, section 24).
      - mirror_headroom and twotone_im3 at every corner, listed in
+       signoff/pending
+   * - M3
+     - xtest's clip current was about 8 uA less about 6.6 uA, so 3% in either
+       current moved the clip point by about 15%, and a lower clip once sent
+       one of 4 samples to 36.7 us.
+     - S
+     - A slow servo holds the sinks' resting current to a source of its own
+       from vbn, through quarter copies of the sinks and a servoed share of the
+       follower's extra current (design failures, section 25). The clip point
+       reads 14.65 mV at tt and 12.25 mV at ss_cold (xtest bench), and the
+       servo crosses unity at 0.26 MHz with 91 degrees (loops bench).
+     - testmode_mismatch (4 samples at tt) and testmode_mismatch_ss_cold
+       (4 samples at ss_cold), xtest_servo in loop_phase_margin
+   * - M4
+     - The slicer compared n3p with n1p, so the common-mode difference of n3
+       and n1 moved its trips, and at ss_cold a trip at about 21 mV left about
+       3 mV before a missed toggle.
+     - S
+     - SLICER_FIX
+     - testmode_trip_band at every corner and over the test-mode samples,
+       beside testmode_hysteresis
+   * - M5
+     - The loops bench broke gm_cell's X node and the buffer only.
+     - S
+     - Middlebrook probes now break every follower loop in the ladder (xg1 and
+       xg3 in the extracted gyrator, xgl) and both halves of xtest in test
+       mode, at rest and with an input offset that leaves the starved sink a
+       tenth of its current. The clipped half had 15.8 degrees at ff_cold
+       near the clip. MIM capacitors from each half's X node across its fold
+       device (40 fF and 20 fF) raised it to 62.5 degrees, at the cost of
+       xtest's excess phase (2.58 degrees at tt), which the model carries.
+       The least margin is xgl's, 60.54 degrees at tt and 57.14 degrees at
+       ff_cold.
+     - loop_phase_margin, the least of all loops, at every corner
+   * - M6
+     - Every bench drove the input at exactly v(vcm), while 20 to 47 mV of
+       input common-mode error once moved xin's G by up to 16%.
+     - S
+     - Not fixed. The datasheet states a tolerance of +-30 mV, and the incm
+       bench runs the ac response at vcm and 30 mV either side. The edge
+       moves 0.07% at most, but the DC gain moves up to 1.91 dB at ff_cold,
+       because xin's follower sources follow the input common mode while its
+       triode gate stays at vtune. Three trackers of xin's triode gate are
+       recorded in design failures, section 26.
+     - incm_edge and incm_gain at every corner, incm_gain listed in
        signoff/pending
    * - M7
      - The untrimmed output offset was printed by the run but given in

@@ -398,3 +398,36 @@ attempts, all on the schematic (xtest bench at tt unless stated):
    rising, ahead of the step, and rises 20 mV as the oscillation grows.
    Over 4 samples at ss_cold the test mode starts within 5.4 to 10.1 us at
    48.6 to 58.1 mVpp (testmode bench, testmode_mismatch_ss_cold).
+
+26 Input common mode against xin's gain
+=======================================
+
+With the input common mode 30 mV either side of vcm (incm bench), the edge
+moves by 0.07% at most but the DC gain moves by 0.92 dB at tt, 1.34 dB at
+ss_cold and 1.91 dB at ff_cold, against 0.5 dB. xin's follower sources follow
+the input common mode at 0.86 V/V (0.164, 0.189 and 0.216 V at ff_cold for
+-30, 0 and +30 mV), while its triode gate stays at vtune, so the triode's
+gate-source voltage (0.429, 0.403 and 0.377 V) and xin's G move with it. The
+ladder nodes stay within a few mV of vcm, so the other cells and the edge
+hardly move. An ideal source that set xin's triode gate to vtune plus the input
+common mode's offset from vcm brought the move at ff_cold to 0.36 dB, which
+confirms the cause. Three trackers of that gate were tried, each as the incm
+deck with a changed ladder, outside the tree:
+
+1. A differential-difference amplifier driving xin's triode gate, with one
+   pair on vtune and the gate and the other on the sensed input common mode
+   and vcm (8/2 um pairs), gave 0.244 dB at ff_cold, but its 10.5 mV
+   systematic offset raised the DC gain at vcm by 0.6 dB.
+2. The same with longer devices gave 0.232 dB at ff_cold and 0.137 dB at tt,
+   but the DC gain at vcm fell to -1.84 dB at tt, outside the function row. At
+   ss_hot the gain collapsed to -27.6 dB, since the NMOS pair cannot work with
+   vtune at 0.96 V on a 1.08 V supply.
+3. A transconductor from the sensed input common mode into 20 kOhm from
+   vtune moved the gain by 0.16 to 0.22 dB over the five corners, with the
+   edge and stopband unchanged and the DC gain at vcm about 0.1 dB lower. It
+   was not kept, because it draws up to about 1 uA through the vtune pin,
+   which the tuning loop will hold on a sample-and-hold.
+
+The third tracker meets the row if its current is taken from a buffered copy
+of vtune rather than the pin. That buffer is a loop of its own and belongs with
+the tuner, so incm_gain stays in signoff/pending.
