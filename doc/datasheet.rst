@@ -90,10 +90,15 @@ Supply vdd        1.08 to 1.32 V         one supply
 Temperature       -40 to 85 C
 Process corners   tt, ss, ff             passives follow at wcs and bcs
 Tuning voltage    0.55 V to vdd - 0.05 V set by the tuning loop
-Input common mode vcm
+Input common mode vcm +- 30 mV           DC gain moves, see below
 Output load       2 pF a side            next stage
 Tester clock      20 MHz                 test mode only
 ================= ====================== ==============================
+
+The input common mode may lie within 30 mV of vcm. Over that range the edge
+moves by 0.07% at most (incm_edge), but the DC gain moves by up to 1.91 dB at
+ff_cold (incm_gain, not met), because xin's triode gate stays at vtune while
+its follower sources follow the input (incm bench, section 8).
 
 The sign-off corners are listed below.
 
