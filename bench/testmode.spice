@@ -45,6 +45,6 @@ aback  [ddone dpass dc15 dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc
 
 .control
 tran 10n $&record 0 10n
-write testmode.raw v(x1.n3p) v(x1.n3n) v(x1.n1p) v(osc) v(test) v(done) v(pass) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+write testmode.raw v(x1.n3p) v(x1.n3n) v(x1.n1p) v(x1.n1n) v(osc) v(test) v(done) v(pass) v(c15) v(c14) v(c13) v(c12) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end

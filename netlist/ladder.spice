@@ -5,7 +5,7 @@
 * C1 = C3 = 7.22 pF, C2 = 1.99 pF (floating, n1 to n3 on each side).
 
 
-.subckt ladder vinp vinn n1p n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss
+.subckt ladder vinp vinn n1p n1n n3p n3n test vtune vcm vbp vbpc vbn vbnc vbs vdd vss
 
 * input, 2G into n1
 xin vinp vinn n1p n1n cmfb1 n1p n1n cmfb1 vtune vbp vbpc vbn vbs vdd vss gm_cell

@@ -210,8 +210,12 @@ def testmode(run):
     across = measure.oscillation(time, differential(data, "v(x1.n3p)", "v(x1.n3n)"), TESTMODE_STEP)
     counted = measure.oscillation(time, data["v(osc)"] - run.vdd / 2, TESTMODE_STEP)
     periods = measure.period_settling(time, data["v(osc)"], TESTMODE_STEP)
-    # trip levels while it oscillates: the hysteresis and the slicer's delay at the swing's slew
-    trips = measure.trip_band(time, differential(data, "v(x1.n3p)", "v(x1.n1p)"), data["v(osc)"], TESTMODE_STEP)
+
+    # trip levels while it oscillates, read on the slicer's own input
+    sliced = slicer_input(data)
+    sliced_swing = measure.oscillation(time, sliced, TESTMODE_STEP)
+    trips = measure.trip_band(time, sliced, data["v(osc)"], TESTMODE_STEP)
+    peaks = measure.settled_peaks(time, sliced, TESTMODE_STEP)
 
     # ratio of the model characterised at this corner and tuning, at its settled amplitude
     from .characterise import ladder
@@ -230,18 +234,20 @@ def testmode(run):
     print(f"amplitude_mvpp = {swing.amplitude_pp * 1e3:.2f}")
     print(f"amplitude_n3_mvpp = {across.amplitude_pp * 1e3:.2f}")
     print(f"growth_per_s = {growth.growth:.4g}")
+    print(f"resonance_khz = {growth.frequency / 1e3:.3f}")
+
+    print(f"slicer_swing_mvpp = {sliced_swing.amplitude_pp * 1e3:.2f}")
+    print(f"slicer_peak_high_mv = {peaks.high * 1e3:.3f}")
+    print(f"slicer_peak_low_mv = {peaks.low * 1e3:.3f}")
     print(f"slicer_rise_mv = {trips.rising * 1e3:.3f}")
     print(f"slicer_fall_mv = {trips.falling * 1e3:.3f}")
+    print(f"slicer_margin_mv = {min(peaks.high - trips.rising, trips.falling - peaks.low) * 1e3:.3f}")
     print(f"slicer_band_mv = {trips.band * 1e3:.3f}")
+    print(f"slicer_band_share = {trips.band / sliced_swing.amplitude_pp:.4f}")
 
-    # the static hysteresis from a slow triangle on the slicer alone
-    run.simulate("slicer", {})
-    data = run.traces("slicer.raw", ["v(sig)", "v(osc)"])
-    static = measure.trip_band(data["time"], data["v(sig)"], data["v(osc)"], 0.0, share=1.0, minimum=2)
-    print(f"slicer_hysteresis_mv = {static.band * 1e3:.3f}")
-    print(f"slicer_offset_mv = {(static.rising + static.falling) / 2 * 1e3:.3f}")
+    # the slicer alone, static and at this swing and frequency
+    static = slicer_alone(run, sliced_swing.amplitude_pp, counted.frequency)
     print(f"slicer_hysteresis_share = {static.band / swing.amplitude_pp:.4f}")
-    print(f"resonance_khz = {growth.frequency / 1e3:.3f}")
 
     # counter under d_cosim: its count against the slicer's measured frequency
     result = counter.cosim_result(run.traces("testmode.raw", counter.COSIM_NODES), run.vdd)
@@ -262,7 +268,7 @@ def testmode(run):
 # (45.1 us). At ff_hot, the slowest start, the envelope is within 0.2% of
 # its final swing by 28 us.
 
-TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(osc)", "v(test)"]
+TESTMODE_NODES  = ["v(x1.n3p)", "v(x1.n3n)", "v(x1.n1p)", "v(x1.n1n)", "v(osc)", "v(test)"]
 TESTMODE_STEP   = 2e-6
 TESTMODE_LEVEL  = 10e-3
 TESTMODE_RECORD = 60e-6
@@ -282,6 +288,11 @@ def testmode_top(run):
     return top
 
 
+def slicer_input(data):
+    """Mean of the slicer's a gates (n3p, n1n) less the mean of its b gates (n1p, n3n)."""
+    return (data["v(x1.n3p)"] + data["v(x1.n1n)"] - data["v(x1.n1p)"] - data["v(x1.n3n)"]) / 2
+
+
 def check_test_pin(time, level, vdd):
     """The driver must hold test low before its edge and high from the step on."""
     before = level[time < TEST_ASSERTED]
@@ -292,6 +303,37 @@ def check_test_pin(time, level, vdd):
         raise BenchError(f"test pin reaches {before.max():.3f} V before it is asserted")
     if after.min() < 0.9 * vdd:
         raise BenchError(f"test pin falls to {after.min():.3f} V in test mode, below 90% of vdd")
+
+
+# ---------------------------------------------------------------- slicer alone
+# The static deck holds n3 10 mV above n1, so an offset that follows the
+# common modes shows. Alone, the sine runs at the typical settled swing and
+# near the oscillation frequency.
+
+SLICER_SPLIT = 10e-3
+SLICER_SWING = 61e-3
+SLICER_TONE  = 0.98e6
+
+
+def slicer_alone(run, swing, frequency):
+    """Static trip band from a slow triangle, and the band on a sine of this swing and frequency."""
+    run.simulate("slicer", {"split": SLICER_SPLIT, "swing": swing, "tone": frequency})
+    data = run.traces("slicer.raw", ["v(sig)", "v(osc)", "v(tone)", "v(osct)"])
+    time = data["time"]
+    static = measure.trip_band(time, data["v(sig)"], data["v(osc)"], 0.0, share=1.0, minimum=2)
+    moving = measure.trip_band(time, data["v(tone)"], data["v(osct)"], 0.0)
+    print(f"slicer_hysteresis_mv = {static.band * 1e3:.3f}")
+    print(f"slicer_offset_mv = {(static.rising + static.falling) / 2 * 1e3:.3f}")
+    print(f"slicer_alone_rise_mv = {moving.rising * 1e3:.3f}")
+    print(f"slicer_alone_fall_mv = {moving.falling * 1e3:.3f}")
+    print(f"slicer_alone_band_mv = {moving.band * 1e3:.3f}")
+    print(f"slicer_alone_band_share = {moving.band / swing:.4f}")
+    return static
+
+
+def slicer(run):
+    static = slicer_alone(run, SLICER_SWING, SLICER_TONE)
+    print(f"slicer_hysteresis_share = {static.band / SLICER_SWING:.4f}")
 
 
 def deck_only(name, figures):
@@ -906,6 +948,7 @@ BENCHES = {
     "function": function,
     "power": power,
     "testmode": testmode,
+    "slicer": slicer,
     "offset": deck_only("offset", ["vout_offset_mv"]),
     "cmfb": cmfb,
     "loops": loops,

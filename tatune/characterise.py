@@ -307,14 +307,14 @@ def loads(run, levels):
         "stage":  stage(n3["frequency"], differential(n3, "v(boutp)", "v(boutn)")),
     }
 
-    # the slicer's inp sits on n3p and its inn on n1p, one side each; in test
-    # mode it is read settled either way and the two are averaged
+    # the slicer's gates sit on all four nodes, so each drive is differential;
+    # in test mode it is read settled either way and the two are averaged
     def slicer(mode):
         y = np.zeros((2, 2), dtype=complex)
-        for j, side in enumerate(("sp", "sn")):
-            data = run.traces(f"char_loads_{mode}_{side}.raw", ["i(vslp)", "i(vsln)"])
-            y[0, j] = at(data["frequency"], data["i(vslp)"], CAP_HZ)
-            y[1, j] = at(data["frequency"], data["i(vsln)"], CAP_HZ)
+        for j, node in enumerate(("t3", "t1")):
+            data = run.traces(f"char_loads_{mode}_{node}.raw", ["i(vs3p)", "i(vs3n)", "i(vs1p)", "i(vs1n)"])
+            y[0, j] = at(data["frequency"], pair(data, "s3"), CAP_HZ)
+            y[1, j] = at(data["frequency"], pair(data, "s1"), CAP_HZ)
         return y
 
     block["slicer_off"] = slicer("off")
@@ -418,9 +418,7 @@ def node_admittance(pairs, gyrator_block, xtest_block, load_block, mode):
     y[n3, n3] += load_block["cmfb"] + load_block["buffer"]
     add((n1, n3), (n1, n3), load_block["caps"], (1, 1))
 
-    # one side of a differential node carries a quarter of its admittance
-    slicer = load_block["slicer_off" if mode == "normal" else "slicer_on"] / 4
-    add((n3, n1), (n3, n1), slicer, (1, 1))
+    add((n3, n1), (n3, n1), load_block["slicer_off" if mode == "normal" else "slicer_on"], (1, 1))
     return y
 
 
@@ -486,8 +484,8 @@ def ladder(run, vtune):
         "xin_out": pairs["xin"]["y_out"].sum(), "xgl_out_a": pairs["xgl"]["y_out"][0, 0],
         "xgl_out_b": pairs["xgl"]["y_out"][1, 1], "xgl_in": pairs["xgl"]["y_in"], "xin_in": pairs["xin"]["y_in"],
         "cmfb_in": load_block["cmfb"], "buffer_in": load_block["buffer"],
-        "slicer_inp_off": load_block["slicer_off"][0, 0], "slicer_inn_off": load_block["slicer_off"][1, 1],
-        "slicer_inp_on": load_block["slicer_on"][0, 0], "slicer_inn_on": load_block["slicer_on"][1, 1],
+        "slicer_n3_off": load_block["slicer_off"][0, 0], "slicer_n1_off": load_block["slicer_off"][1, 1],
+        "slicer_n3_on": load_block["slicer_on"][0, 0], "slicer_n1_on": load_block["slicer_on"][1, 1],
         "slicer_across_off": load_block["slicer_off"][0, 1], "slicer_across_on": load_block["slicer_on"][0, 1],
     }
     for name, value in parts.items():

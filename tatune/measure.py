@@ -466,6 +466,25 @@ def trip_band(t, v_in, v_logic, t_step, share=SETTLED_SHARE, minimum=MINIMUM_CYC
     return TripBand(rising, falling, rising - falling)
 
 
+class Peaks(NamedTuple):
+    high: float
+    low: float
+
+
+def settled_peaks(t, v, t_step, share=SETTLED_SHARE, minimum=MINIMUM_CYCLES):
+    """Mean of the cycle maxima and of the cycle minima over the last share of the record."""
+    t, grid, y, _ = _after(t, v, t_step, "step time")
+    final = grid >= t[-1] - share * (t[-1] - t[0])
+    grid, y = grid[final], y[final]
+    bounds = np.searchsorted(grid, _rising_crossings(grid, y - y.mean()))
+    if bounds.size < minimum + 1:
+        raise MeasureError(
+            f"{max(bounds.size - 1, 0)} cycles in the last {100 * share:g}% of the record, {minimum} needed")
+    highs = [y[begin:end].max() for begin, end in zip(bounds[:-1], bounds[1:])]
+    lows = [y[begin:end].min() for begin, end in zip(bounds[:-1], bounds[1:])]
+    return Peaks(float(np.mean(highs)), float(np.mean(lows)))
+
+
 # ------------------------------------------------------------------
 # Resonance of a linearised oscillator
 # ------------------------------------------------------------------

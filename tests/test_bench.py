@@ -119,6 +119,27 @@ def test_test_pin_early_late_or_low_fails(rise_s, high_v):
         check_test_pin(time, pin_level(time, rise_s, high_v), 1.2)
 
 
+# ---------------------------------------------------------------- slicer input
+
+def test_slicer_input_drops_the_node_common_modes():
+    from tatune.bench import slicer_input
+
+    v3, v1 = np.array([0.03, -0.02]), np.array([-0.03, 0.02])
+    cm3, cm1 = 0.61, 0.6 - 0.0106
+    data = {"v(x1.n3p)": cm3 + v3 / 2, "v(x1.n3n)": cm3 - v3 / 2,
+            "v(x1.n1p)": cm1 + v1 / 2, "v(x1.n1n)": cm1 - v1 / 2}
+    assert slicer_input(data) == pytest.approx((v3 - v1) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("deck", ["netlist/tatune.spice", "bench/replica.spice"])
+def test_slicer_gates_sit_on_all_four_nodes(deck):
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parents[1] / deck).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("xslc "))
+    assert line.split()[1:5] == ["n3p", "n1n", "n1p", "n3n"]
+
+
 def test_missing_standard_cells_fail(tmp_path, monkeypatch):
     from types import SimpleNamespace
 

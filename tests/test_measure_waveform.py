@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tatune.measure import (MeasureError, harmonics, hd3_dbc, oscillation, period_settling,
-                            tone_amplitude, tone_gain_db, trip_band)
+                            settled_peaks, tone_amplitude, tone_gain_db, trip_band)
 
 
 def uneven_time(t_end, smallest, largest, seed=7):
@@ -326,3 +326,22 @@ def test_trip_band_rejects_a_silent_output():
         trip_band(t, slow, hysteretic(t, slow, -2e-3, 2e-3), 2e-6)
     with pytest.raises(MeasureError):
         trip_band(t, v, hysteretic(t, v, -2e-3, 2e-3), t[-1] + 1e-6)
+
+
+# ------------------------------------------------------------------
+# Settled peaks
+# ------------------------------------------------------------------
+
+def test_settled_peaks_of_an_offset_sine():
+    t = uneven_time(60e-6, 0.5e-9, 2e-9)
+    v = 3e-3 + 0.025 * np.sin(2 * math.pi * 1e6 * t) * (1 - np.exp(-t / 5e-6))
+    result = settled_peaks(t, v, 2e-6)
+    assert result.high == pytest.approx(28e-3, abs=0.1e-3)
+    assert result.low == pytest.approx(-22e-3, abs=0.1e-3)
+
+
+def test_settled_peaks_need_cycles():
+    t = uneven_time(60e-6, 0.5e-9, 2e-9)
+    with pytest.raises(MeasureError, match="needed"):
+        settled_peaks(t, 0.025 * np.sin(2 * math.pi * 200e3 * t), 2e-6)
+

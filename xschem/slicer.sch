@@ -7,14 +7,16 @@ E {}
 T {--------------------------------------------------------} -200 -620 0 0 0.3 0.3 {}
 T {slicer.sch  Test-mode comparator with hysteresis, gated by test} -200 -600 0 0 0.3 0.3 {}
 T {--------------------------------------------------------} -200 -580 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -520 0 0 {name=p1 lab=inp}
-C {iopin.sym} -200 -490 0 0 {name=p2 lab=inn}
-C {iopin.sym} -200 -460 0 0 {name=p3 lab=out}
-C {iopin.sym} -200 -430 0 0 {name=p4 lab=test}
-C {iopin.sym} -200 -400 0 0 {name=p5 lab=vbn}
-C {iopin.sym} -200 -370 0 0 {name=p6 lab=vbp}
-C {iopin.sym} -200 -340 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -200 -310 0 0 {name=p8 lab=vss}
+C {iopin.sym} -200 -560 0 0 {name=p1 lab=inp1}
+C {iopin.sym} -200 -530 0 0 {name=p2 lab=inp2}
+C {iopin.sym} -200 -500 0 0 {name=p3 lab=inn1}
+C {iopin.sym} -200 -470 0 0 {name=p4 lab=inn2}
+C {iopin.sym} -200 -440 0 0 {name=p5 lab=out}
+C {iopin.sym} -200 -410 0 0 {name=p6 lab=test}
+C {iopin.sym} -200 -380 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -200 -350 0 0 {name=p8 lab=vbp}
+C {iopin.sym} -200 -320 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -200 -290 0 0 {name=p10 lab=vss}
 T {enable} 0 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -380 0 0 {name=Mi1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -410 0 1 {name=l1 lab=vdd}
@@ -62,17 +64,29 @@ C {lab_pin.sym} 1020 -480 0 1 {name=l29 lab=vl}
 C {lab_pin.sym} 980 -450 0 0 {name=l30 lab=a}
 C {lab_pin.sym} 1020 -420 0 1 {name=l31 lab=b}
 C {lab_pin.sym} 1020 -450 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=M1a l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l33 lab=a}
-C {lab_pin.sym} 680 -100 0 0 {name=l34 lab=inp}
+C {lab_pin.sym} 680 -100 0 0 {name=l34 lab=inp1}
 C {lab_pin.sym} 720 -70 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 720 -100 0 1 {name=l36 lab=vss}
-T {gates only on the filter nodes, low VGS} 770 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two gates a side, a on n3p and n1n, b on n1p and n3n} 770 -150 0 0 0.2 0.2 {}
+T {the n3 and n1 common modes cancel and every node sees one gate} 770 -130 0 0 0.2 0.2 {}
+T {half of the single pair's width each, so the offset stays} 770 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M1b l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l107 lab=a}
+C {lab_pin.sym} 680 0 0 0 {name=l108 lab=inp2}
+C {lab_pin.sym} 720 30 0 1 {name=l109 lab=tail}
+C {lab_pin.sym} 720 0 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=M2a l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l37 lab=b}
-C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 980 -100 0 0 {name=l38 lab=inn1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l39 lab=tail}
 C {lab_pin.sym} 1020 -100 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M2b l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l111 lab=b}
+C {lab_pin.sym} 980 0 0 0 {name=l112 lab=inn2}
+C {lab_pin.sym} 1020 30 0 1 {name=l113 lab=tail}
+C {lab_pin.sym} 1020 0 0 1 {name=l114 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 70 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 830 100 0 0 {name=l42 lab=vbn}
@@ -157,10 +171,10 @@ C {sg13g2_pr/cap_cpara.sym} 1300 400 0 0 {name=Cp5 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1300 370 0 1 {name=l97 lab=out}
 C {lab_pin.sym} 1300 430 0 1 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=Cp6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 1 {name=l99 lab=inp}
+C {lab_pin.sym} 1400 370 0 1 {name=l99 lab=inp1}
 C {lab_pin.sym} 1400 430 0 1 {name=l100 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 400 0 0 {name=Cp7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 370 0 1 {name=l101 lab=inn}
+C {lab_pin.sym} 1500 370 0 1 {name=l101 lab=inn1}
 C {lab_pin.sym} 1500 430 0 1 {name=l102 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 400 0 0 {name=Cp8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l103 lab=c}
@@ -169,3 +183,9 @@ C {sg13g2_pr/cap_cpara.sym} 1700 400 0 0 {name=Cp9 model=cparasitic C=5f spicepr
 C {lab_pin.sym} 1700 370 0 1 {name=l105 lab=vl}
 C {lab_pin.sym} 1700 430 0 1 {name=l106 lab=vss}
 T {vbp is not used, the tail is mirrored from vbn} -200 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=Cp10 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 1 {name=l115 lab=inp2}
+C {lab_pin.sym} 1800 430 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 400 0 0 {name=Cp11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1900 370 0 1 {name=l117 lab=inn2}
+C {lab_pin.sym} 1900 430 0 1 {name=l118 lab=vss}
