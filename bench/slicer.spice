@@ -28,7 +28,7 @@ xsld   t3p t1n t1p t3n osct test vbn vbp vdd 0 slicer
 closct osct  0  20f
 
 .control
-tran 10n 80u
+tran 5n 80u 0 5n
 write slicer.raw v(sig) v(osc) v(tone) v(osct)
 .endc
 .end

@@ -40,26 +40,26 @@ C {lab_pin.sym} 370 -410 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 330 -380 0 0 {name=l14 lab=testb}
 C {lab_pin.sym} 370 -350 0 1 {name=l15 lab=vl}
 C {lab_pin.sym} 370 -380 0 1 {name=l16 lab=vdd}
-T {load header, 25 mV drop on, PMOS leaks little off} 420 -390 0 0 0.2 0.2 {}
+T {load header, about 35 mV drop on, PMOS leaks little off} 420 -390 0 0 0.2 0.2 {}
 T {input pair with hysteresis load} 700 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=Ma1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=Ma1 l=0.35u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l17 lab=vl}
 C {lab_pin.sym} 680 -300 0 0 {name=l18 lab=a}
 C {lab_pin.sym} 720 -270 0 1 {name=l19 lab=a}
 C {lab_pin.sym} 720 -300 0 1 {name=l20 lab=vdd}
-T {diode loads} 770 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=Ma2 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode loads, short so a and b stay light and the trips keep up with the swing} 770 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=Ma2 l=0.35u w=2.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l21 lab=vl}
 C {lab_pin.sym} 980 -300 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 1020 -270 0 1 {name=l23 lab=b}
 C {lab_pin.sym} 1020 -300 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=Mb1 l=1u w=10.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -450 0 0 {name=Mb1 l=0.35u w=3.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -480 0 1 {name=l25 lab=vl}
 C {lab_pin.sym} 680 -450 0 0 {name=l26 lab=b}
 C {lab_pin.sym} 720 -420 0 1 {name=l27 lab=a}
 C {lab_pin.sym} 720 -450 0 1 {name=l28 lab=vdd}
 T {cross pair, ratio to diode sets hysteresis} 770 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mb2 l=1u w=10.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=Mb2 l=0.35u w=3.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -480 0 1 {name=l29 lab=vl}
 C {lab_pin.sym} 980 -450 0 0 {name=l30 lab=a}
 C {lab_pin.sym} 1020 -420 0 1 {name=l31 lab=b}
@@ -87,12 +87,12 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l111 lab=b}
 C {lab_pin.sym} 980 0 0 0 {name=l112 lab=inn2}
 C {lab_pin.sym} 1020 30 0 1 {name=l113 lab=tail}
 C {lab_pin.sym} 1020 0 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 100 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 100 0 0 {name=M5 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 70 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 830 100 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 870 130 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 870 100 0 1 {name=l44 lab=vss}
-T {one unit, 14 uA, no VDS when off} 920 90 0 0 0.2 0.2 {}
+T {two units, 28 uA for speed, no VDS when off} 920 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=Mp1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -130 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 1280 -100 0 0 {name=l46 lab=testb}
@@ -105,23 +105,23 @@ C {lab_pin.sym} 1280 50 0 0 {name=l50 lab=testb}
 C {lab_pin.sym} 1320 80 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1320 50 0 1 {name=l52 lab=vss}
 T {output branch} 1700 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -300 0 0 {name=M6 l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -330 0 1 {name=l53 lab=vl}
 C {lab_pin.sym} 1680 -300 0 0 {name=l54 lab=a}
 C {lab_pin.sym} 1720 -270 0 1 {name=l55 lab=c}
 C {lab_pin.sym} 1720 -300 0 1 {name=l56 lab=vdd}
-T {half of diode, 7 uA when switched} 1770 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of diode, 14 uA when switched} 1770 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M7 l=0.35u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l57 lab=vl}
 C {lab_pin.sym} 1980 -300 0 0 {name=l58 lab=b}
 C {lab_pin.sym} 2020 -270 0 1 {name=l59 lab=y}
 C {lab_pin.sym} 2020 -300 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -130 0 1 {name=l61 lab=c}
 C {lab_pin.sym} 1680 -100 0 0 {name=l62 lab=c}
 C {lab_pin.sym} 1720 -70 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1720 -100 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -100 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 1 {name=l65 lab=y}
 C {lab_pin.sym} 1980 -100 0 0 {name=l66 lab=c}
 C {lab_pin.sym} 2020 -70 0 1 {name=l67 lab=vss}
