@@ -27,6 +27,9 @@ et1n   t1n   0  vol='v(vcm) + v(tone)/2'
 xsld   t3p t1n t1p t3n osct test vbn vbp vdd 0 slicer
 closct osct  0  20f
 
+* The kit's MOS stopped with 'timestep too small' in the bias cell at a
+* toggle of the sine's slicer with the default 10 ns step, so the step is
+* held at 5 ns.
 .control
 tran 5n 80u 0 5n
 write slicer.raw v(sig) v(osc) v(tone) v(osct)

@@ -57,7 +57,7 @@ production tester. Every port is synchronous to clk except rst_n and osc.
                              |  <--xgl (-G)--'  '--xgl (+G)-->  |          (2 pF each)
                              |-- C2 (floating, each side) ------|
                              xg1 B and xg3 B terminate n1 and n3 (steered in test mode)
-                             xtest (G/4 net, test mode) reads (v3 - v1)/2, the slicer v(n3p) - v(n1p)
+                             xtest (G/4 net, test mode) and the slicer read (v3 - v1)/2 from two gates a side
  bias (constant gm, start-up, input-stack replica) feeds every cell; one CMFB on each of n1, nl, n3
  drawn gyrator: xg1, xg3, the CMFB of nl and CL
 ```
