@@ -16,7 +16,7 @@ cloadn voutn 0  2p
 
 .control
 op
-let cm1 = (v(x1.n1p) + v(x1.xlad.n1n)) / 2 - v(vcm)
+let cm1 = (v(x1.n1p) + v(x1.n1n)) / 2 - v(vcm)
 let cml = (v(x1.xlad.nlp) + v(x1.xlad.nln)) / 2 - v(vcm)
 let cm3 = (v(x1.n3p) + v(x1.n3n)) / 2 - v(vcm)
 let vcm = v(vcm)

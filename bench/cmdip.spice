@@ -17,6 +17,6 @@ cloadn voutn 0  2p
 
 .control
 tran 10n 30u 0 10n
-write cmdip.raw v(vcm) v(x1.n1p) v(x1.xlad.n1n) v(x1.xlad.nlp) v(x1.xlad.nln) v(x1.n3p) v(x1.n3n)
+write cmdip.raw v(vcm) v(x1.n1p) v(x1.n1n) v(x1.xlad.nlp) v(x1.xlad.nln) v(x1.n3p) v(x1.n3n)
 .endc
 .end

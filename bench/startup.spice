@@ -15,6 +15,6 @@ cloadn voutn 0  2p
 
 .control
 tran 10n 30u 0 10n uic
-write startup.raw v(vdd) v(vcm) v(x1.n1p) v(x1.xlad.n1n) v(x1.xlad.nlp) v(x1.xlad.nln) v(x1.n3p) v(x1.n3n) v(voutp) v(voutn) v(x1.vbp) v(x1.vbn)
+write startup.raw v(vdd) v(vcm) v(x1.n1p) v(x1.n1n) v(x1.xlad.nlp) v(x1.xlad.nln) v(x1.n3p) v(x1.n3n) v(voutp) v(voutn) v(x1.vbp) v(x1.vbn)
 .endc
 .end

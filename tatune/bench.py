@@ -893,7 +893,7 @@ def mirror_swing(run, vtune, text):
 # Start-up and recovery
 # ------------------------------------------------------------------
 
-NODES = [("v(x1.n1p)", "v(x1.xlad.n1n)"), ("v(x1.xlad.nlp)", "v(x1.xlad.nln)"), ("v(x1.n3p)", "v(x1.n3n)")]
+NODES = [("v(x1.n1p)", "v(x1.n1n)"), ("v(x1.xlad.nlp)", "v(x1.xlad.nln)"), ("v(x1.n3p)", "v(x1.n3n)")]
 SETTLED = 0.01
 SETTLED_SHARE = 0.8
 
