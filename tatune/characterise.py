@@ -307,8 +307,9 @@ def loads(run, levels):
         "stage":  stage(n3["frequency"], differential(n3, "v(boutp)", "v(boutn)")),
     }
 
-    # the slicer's gates sit on all four nodes, so each drive is differential;
-    # in test mode it is read settled either way and the two are averaged
+    # the slicer's gates sit on all four nodes, so n3 and n1 are each driven
+    # differentially. In test mode it is read settled either way, and the two
+    # are averaged.
     def slicer(mode):
         y = np.zeros((2, 2), dtype=complex)
         for j, node in enumerate(("t3", "t1")):
