@@ -23,7 +23,7 @@ closc  osc   0  20f
 * where a run leaves it out
 .include testmode_counter.spice
 
-.save v(x1.n3p) v(x1.n3n) v(x1.n1p) v(osc) v(test)
+.save v(x1.n3p) v(x1.n3n) v(x1.n1p) v(x1.n1n) v(osc) v(test)
 .csparam record={record}
 
 .control
