@@ -23,8 +23,8 @@ start-up feeds every cell and sets vcm from a replica of the input stack.
 In test mode the terminations are steered off the resonance and a split
 negative transconductor (a clipped 3G/4 half against a linear G/2 half) makes
 the ladder oscillate near its open resonance at a bounded amplitude. A
-continuous-time slicer turns v(n3p) - v(n1p) into the logic signal osc, and the
-counter gives the tester one count over a window of its clock.
+continuous-time slicer with two gates a side turns (v(n3p) + v(n1n) - v(n1p)
+- v(n3n)) / 2 into the logic signal osc, and the counter gives the tester one count over a window of its clock.
 
 The block diagram shows the signal flow.
 
@@ -35,7 +35,7 @@ The block diagram shows the signal flow.
                                |-- C2 (floating, each side) ------|
                                xg1 B and xg3 B terminate n1 and n3 (steered in test mode)
                                xtest (G/4 net, test mode) reads (v3 - v1)/2
-                               slicer v(n3p) - v(n1p) --> osc --> counter --> count, done, pass
+                               slicer (n3p + n1n) - (n1p + n3n) --> osc --> counter --> count, done, pass
    bias (constant gm, start-up, input-stack replica) feeds every cell
    drawn gyrator: xg1, xg3, the common-mode amplifier of nl and CL
 
@@ -292,6 +292,14 @@ the copies' matching, not on the difference of the larger fold and sink
 currents. The servo settles within 2.5 us of test rising (testmode transient
 at tt, schematic), ahead of the tester's step.
 
+The slicer reads n3p and n1n on one side of its input pair and n1p and n3n on
+the other, so the common modes of n3 and n1, which mismatch moves apart, cancel
+at its input. Its loads are short and its tail draws 28 uA in test mode only,
+so that its trips keep up with the swing's slew. The trip band column gives
+the rising less the falling trip level while the ladder oscillates, over the
+settled swing at the slicer's input, and the margin column the least distance
+from a trip to the swing's peak.
+
 The table gives the test mode at each corner (testmode bench, the CI run). The
 ratio comes from the model characterised in the same bench at that corner, and
 the counter runs under d_cosim in Icarus on the transistor slicer's output
@@ -378,7 +386,11 @@ edge_mismatch_sigma     the plan's sigma of 0.8% at tt and 1.0% at ff_cold,
 excess_phase            0.55 to 1.27 degrees a cell at 1 MHz against the plan's
                         0.5 degree. The model carries it, so the test-mode ratio
                         and the edge follow.
-slicer_input            the slicer compares n3p with n1p, so the common-mode
-                        difference of n3 and n1 moves its threshold by up to
-                        10.6 mV over mismatch.
+incm_gain               the DC gain moves by 1.91 dB at ff_cold, 1.34 at
+                        ss_cold, 0.92 at tt, 0.60 at ff_hot and 0.32 at ss_hot
+                        against 0.5 dB with the input common mode 30 mV from
+                        vcm. xin's triode gate stays at vtune while its follower
+                        sources follow the input. A tracker of that gate met
+                        the row but draws its current from the vtune pin
+                        (design failures, section 26).
 ======================= ==========================================================

@@ -324,9 +324,16 @@ gyrator extracted, unless stated.
        and n1 moved its trips, and at ss_cold a trip at about 21 mV left about
        3 mV before a missed toggle.
      - S
-     - SLICER_FIX
-     - testmode_trip_band at every corner and over the test-mode samples,
-       beside testmode_hysteresis
+     - The slicer has two gates a side, n3p and n1n against n1p and n3n as in
+       xtest, so the node common modes cancel, with short loads and a 28 uA
+       tail so that its trips keep up with the swing's slew (design failures,
+       section 27). Its dynamic trip band is 0.189 of the settled swing at tt
+       and 0.199 at ss_cold, and at most 0.231 over 4 samples at ss_cold,
+       where the least margin from a trip to a peak is 16.2 mV (testmode
+       bench, schematic).
+     - testmode_trip_band at every corner, testmode_trip_band_mismatch (4
+       samples at tt) and testmode_trip_band_ss_cold (4 samples at
+       ss_cold), beside testmode_hysteresis
    * - M5
      - The loops bench broke gm_cell's X node and the buffer only.
      - S

@@ -431,3 +431,19 @@ deck with a changed ladder, outside the tree:
 The third tracker meets the row if its current is taken from a buffered copy
 of vtune rather than the pin. That buffer is a loop of its own and belongs with
 the tuner, so incm_gain stays in signoff/pending.
+
+27 Slicer trip band at the oscillation's slew
+=============================================
+
+The slicer compared n3p with n1p, so the common-mode difference of n3 and n1
+under mismatch moved its trips (design review, case M4). With two gates a side
+(n3p and n1n against n1p and n3n) the common modes cancel, but the first cut
+kept the single pair's 1 um loads and 14 uA tail. On a 61 mVpp sine at 0.98 MHz
+its trips sat at +-13.0 mV, a band of 0.43 of the swing, against a static
+hysteresis of 8.5 mV (slicer bench outside CI, tt, schematic): the diode and
+cross-coupled loads were too slow for the swing's slew, and the trips lagged.
+The loads are now 0.35 um long at a third of the width, and the tail is two
+units (28 uA), which the test pin turns off in normal mode. On the same sine
+the band is 0.19 of the swing with a static hysteresis of 5.1 mV, and in the
+test-mode transient it is 0.189 at tt and at most 0.231 over 4 samples at
+ss_cold (testmode bench, schematic).
