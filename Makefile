@@ -25,7 +25,13 @@ deps:
 # ---------------------------------------------------------------- schematics
 # xschem exits 1 without a netlist when HOME has no .xschem folder, and now
 # and then for no reason it reports, so each schematic gets three attempts.
-netlist: $(NETLISTS)
+# The gyrator's bench includes the bias cell as a plain subcircuit, with the
+# .subckt and .ends lines that xschem writes as comments for a top level.
+netlist: $(NETLISTS) build/xschem/subckt/bias.spice
+
+build/xschem/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/xschem/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
