@@ -20,7 +20,7 @@ cloadn voutn 0  2p
 op
 let vcm_v = v(vcm)
 let xin_source_v = (v(x1.xlad.xin.sp) + v(x1.xlad.xin.sn)) / 2
-let n1_cm_v = (v(x1.n1p) + v(x1.xlad.n1n)) / 2
+let n1_cm_v = (v(x1.n1p) + v(x1.n1n)) / 2
 let n3_cm_v = (v(x1.n3p) + v(x1.n3n)) / 2
 print vcm_v xin_source_v n1_cm_v n3_cm_v
 ac dec 40 1k 30meg

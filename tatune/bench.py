@@ -363,6 +363,23 @@ def loop_crossing(frequency, voltage_ratio, current_ratio):
     return crossing, 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
 
 
+def loop_gain_peak(voltage_ratio, current_ratio):
+    """Largest loop-gain magnitude over the sweep, from both injections."""
+    return float(np.abs((voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)).max())
+
+
+def clipped_crossing(frequency, voltage_ratio, current_ratio):
+    """As loop_crossing, or None for a loop whose gain stays below 1 over the whole sweep.
+
+    Near the clip the starved sink carries a tenth of its current, and at
+    some corners its follower loop no longer reaches a gain of 1: a loop
+    below unity at every frequency cannot ring, so it has no margin to
+    measure. Anywhere the gain exceeds 1 the margin is measured as usual."""
+    if loop_gain_peak(voltage_ratio, current_ratio) < 1:
+        return None
+    return loop_crossing(frequency, voltage_ratio, current_ratio)
+
+
 def middlebrook(run, deck, params, netlist, driver, line, current, tag, cells=None, sources=("vac", "iac")):
     """Voltage and current injection runs; returns frequency and both ratios."""
     voltage_source, current_source = sources
@@ -750,7 +767,15 @@ def ladder_loops(run, vtune):
             frequency, tv, ti = middlebrook(run, "loops_ladder", params, top, probe.driver, probe.line,
                                             probe.current, f"loops_{name}", path,
                                             (f"vac_{probe.name}", f"iac_{probe.name}"))
-            found[name] = loop_crossing(frequency, tv, ti)
+            if not suffix:
+                found[name] = loop_crossing(frequency, tv, ti)
+                continue
+            print(f"peak_gain_{name} = {loop_gain_peak(tv, ti):.4g}")
+            crossing = clipped_crossing(frequency, tv, ti)
+            if crossing is None:
+                print(f"loops: {name} stays below a gain of 1, so it has no margin to measure")
+            else:
+                found[name] = crossing
     return found
 
 

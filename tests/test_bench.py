@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from tatune.bench import (break_flat, break_gates, break_loop, follower_paths, loop_crossing, loop_margin,
-                          offset_inputs, probe_loop, settling)
+from tatune.bench import (break_flat, break_gates, break_loop, clipped_crossing, follower_paths, loop_crossing,
+                          loop_margin, offset_inputs, probe_loop, settling)
 from tatune.run import BenchError
 
 FREQUENCY = np.logspace(3, 9, 2001)
@@ -57,6 +57,21 @@ def test_crossing_of_a_one_pole_loop():
 def test_no_loop_gain_fails():
     with pytest.raises(BenchError):
         loop_margin(FREQUENCY, two_pole(0.5, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j))
+
+
+def test_a_starved_loop_below_unity_has_no_crossing():
+    assert clipped_crossing(FREQUENCY, two_pole(0.85, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j)) is None
+
+
+def test_a_starved_loop_above_unity_is_measured():
+    unity, margin = clipped_crossing(FREQUENCY, two_pole(1000, 1e4, 1e12), np.full(FREQUENCY.size, 1e12 + 0j))
+    assert unity == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(90, abs=1)
+
+
+def test_a_starved_loop_that_never_falls_fails():
+    with pytest.raises(BenchError):
+        clipped_crossing(FREQUENCY, np.full(FREQUENCY.size, 100 + 0j), np.full(FREQUENCY.size, 1e12 + 0j))
 
 
 def test_gain_that_never_falls_fails():
