@@ -447,3 +447,29 @@ units (28 uA), which the test pin turns off in normal mode. On the same sine
 the band is 0.19 of the swing with a static hysteresis of 5.1 mV, and in the
 test-mode transient it is 0.189 at tt and at most 0.231 over 4 samples at
 ss_cold (testmode bench, schematic).
+
+28 CI time and the tester clock
+===============================
+
+With the test-mode samples at ss_cold, the slicer's rows over samples and every
+loop probed, .ci/run took 36 min 43 s on a clean clone against 25 minutes. The
+13 testmode runs take most of it: alone, one takes 521 s at tt, and 36,800 of
+its 46,180 time points fall in the counter's 30 us window, where the analog
+tester clock enters the co-simulated counter through an adc bridge (about 60
+points a cycle, against about 320 a microsecond for the oscillation alone).
+Two clocks were tried on the tt deck, outside the tree:
+
+1. A 20 MHz sine in place of the clock's PWL, with no breakpoints, cut the
+   window to 26,000 points but added 13,700 after it, where the sine runs on;
+   the run took 526 s.
+2. The clock as digital events (a d_source into the counter, no analog node)
+   cut the run to 15,067 points and 219 s with the same count (29) and count
+   error (0.26 against 0.25), but ngspice rolled back its time step past
+   clock events 70 times, and the Icarus co-simulation reported each as a time
+   reversal error, which voids the run.
+
+The slicer's new short loads are not the cause: with the first cut's loads the
+same deck took 507 s. The testmode bench keeps the analog clock, and ci_time
+stays in signoff/pending. Replaying the transistor slicer's edges into the
+counter's own Icarus bench after the transient, rather than co-simulating it,
+would remove the clock from the transient.
