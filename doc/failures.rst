@@ -457,7 +457,7 @@ loop probed, .ci/run took 36 min 43 s on a clean clone against 25 minutes. The
 its 46,180 time points fall in the counter's 30 us window, where the analog
 tester clock enters the co-simulated counter through an adc bridge (about 60
 points a cycle, against about 320 a microsecond for the oscillation alone).
-Two clocks were tried on the tt deck, outside the tree:
+Three changes were tried outside the tree:
 
 1. A 20 MHz sine in place of the clock's PWL, with no breakpoints, cut the
    window to 26,000 points but added 13,700 after it, where the sine runs on;
@@ -469,7 +469,25 @@ Two clocks were tried on the tt deck, outside the tree:
    reversal error, which voids the run.
 
 The slicer's new short loads are not the cause: with the first cut's loads the
-same deck took 507 s. The testmode bench keeps the analog clock, and ci_time
-stays in signoff/pending. Replaying the transistor slicer's edges into the
-counter's own Icarus bench after the transient, rather than co-simulating it,
-would remove the clock from the transient.
+same deck took 507 s.
+
+3. Outside the tree, the counter was taken out of the transient: the
+   bench took osc's edges from the transient and replayed them, to the
+   picosecond, into the counter's own Icarus bench, with the tester clock
+   in Verilog. The nominal tt deck then took 3 minutes with a count of 29
+   and an error of 0.27, but all 4 mismatch samples at tt stopped on a time
+   step too small at the bias cell's stacked diode node (core_stack), at
+   6.9 to 52.4 us: the co-simulation's adc bridge on osc sets a breakpoint
+   at every slicer edge, and without it the step sequence changes. On
+   sample 2, itl4 = 50 and a 1 pS shunt did not help and tighter abstol
+   and vntol moved the stop to 21.8 us; an unloaded adc bridge on osc ran
+   it through in 394 s, and trapezoidal integration in 228 s with the same
+   figures (start 10.43 against 10.46 us, 64.52 mVpp both, trip band 0.172
+   against 0.174). Over the 4 samples, though, trapezoidal integration
+   stopped on sample 4 at 18.1 us, and a 6 fF wire load on core_stack
+   under gear stopped samples 1 and 3 at 41.8 and 28.3 us. A stop that
+   moves with the step sequence is not a fix, so the testmode bench keeps
+   the co-simulation, under which these samples ran through, and ci_time
+   stays in signoff/pending. The stop at core_stack (the node between the
+   two halves of the bias core's stacked pmos diode) is the next thing to
+   find before the replay can stand.
