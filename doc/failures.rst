@@ -491,3 +491,20 @@ same deck took 507 s.
    stays in signoff/pending. The stop at core_stack (the node between the
    two halves of the bias core's stacked pmos diode) is the next thing to
    find before the replay can stand.
+
+29 A loop margin a turn off at ss_hot
+=====================================
+
+In the CI run of this tree's parent commit, loop_phase_margin failed at
+ss_hot with -270.7 degrees on xtest's clipped half at rest in test mode,
+crossing unity at 43.3 MHz. The loop's phase there was -90.7 degrees: the
+ladder's own test-mode resonance near 1 MHz, which is meant to oscillate,
+lies inside every xtest loop and turns its phase through a full turn
+between two points of the sweep (20 a decade), so the phase unwrapped from
+1 kHz landed a turn below the loop's own. The margin is now 180 degrees
+plus the phase at the crossing taken in (-360, 0], unwrapped only between
+the two points beside it. At ss_hot the clipped half then has 89.3
+degrees, and the least margin is return_n's 63.31 degrees at 80.6 MHz
+(loops bench at ss_hot, signoff sim, schematic); a test holds a sparse
+sweep through such a resonance and a loop past -180 degrees at its
+crossing.

@@ -347,7 +347,14 @@ def loop_margin(frequency, voltage_ratio, current_ratio):
 
 
 def loop_crossing(frequency, voltage_ratio, current_ratio):
-    """Unity-gain frequency and phase margin of the loop from both injections."""
+    """Unity-gain frequency and phase margin of the loop from both injections.
+
+    The margin is 180 degrees plus the loop's phase at the crossing, taken
+    in (-360, 0]. In test mode the ladder's own resonance near 1 MHz, which
+    is meant to oscillate, lies inside every xtest loop and turns its phase
+    through a full turn within a few points of the sweep, so a phase
+    unwrapped from the sweep's start can land a turn off; at the crossing,
+    tens of MHz above it, the loop's phase is read where it stands."""
     gain = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
@@ -356,11 +363,12 @@ def loop_crossing(frequency, voltage_ratio, current_ratio):
     if cross.size == 0:
         raise BenchError("loop gain never falls below 1 in the sweep")
     k = cross[0]
-    phase = np.unwrap(np.angle(gain))
+    phase = np.unwrap(np.angle(gain[k:k + 2]))
     share = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
-    at_cross = phase[k] + share * (phase[k + 1] - phase[k])
+    at_cross = np.degrees(phase[0] + share * (phase[1] - phase[0]))
+    at_cross -= 360.0 * np.ceil(at_cross / 360.0)
     crossing = np.exp(np.log(frequency[k]) + share * (np.log(frequency[k + 1]) - np.log(frequency[k])))
-    return crossing, 180.0 + np.degrees(at_cross - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+    return crossing, 180.0 + at_cross
 
 
 def loop_gain_peak(voltage_ratio, current_ratio):

@@ -54,6 +54,35 @@ def test_crossing_of_a_one_pole_loop():
     assert margin == pytest.approx(90, abs=1)
 
 
+SPARSE = np.logspace(3, 9, 121)
+
+
+def with_resonance(frequency):
+    # a one-pole loop times a pole pair at 0.97 MHz in the right half plane over
+    # a pair of zeros in the left: the phase gains a full turn near 1 MHz
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * 0.97e6
+    return 1000 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 2e8)) * \
+        (s * s + w * s / 3 + w * w) / (s * s - w * s / 3 + w * w)
+
+
+def test_a_resonance_below_the_crossing_leaves_the_margin():
+    # 20 points a decade, as the loops bench sweeps; unwrapped from 1 kHz the
+    # phase at the crossing would be a turn above the loop's own
+    unity, margin = loop_crossing(SPARSE, with_resonance(SPARSE), np.full(SPARSE.size, 1e12 + 0j))
+    assert unity == pytest.approx(1e7, rel=0.05)
+    expected = 180 + np.degrees(np.angle(with_resonance(np.array([unity]))[0]))
+    assert margin == pytest.approx(expected, abs=1)
+    assert 80 < margin < 90
+
+
+def test_a_loop_past_minus_180_at_its_crossing_has_a_negative_margin():
+    s = 2j * np.pi * FREQUENCY
+    loop = 1000 / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e6)) ** 2
+    _, margin = loop_crossing(FREQUENCY, loop, np.full(FREQUENCY.size, 1e12 + 0j))
+    assert margin < 0
+
+
 def test_no_loop_gain_fails():
     with pytest.raises(BenchError):
         loop_margin(FREQUENCY, two_pole(0.5, 1e4, 1e7), np.full(FREQUENCY.size, 1e12 + 0j))
