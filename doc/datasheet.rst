@@ -116,7 +116,11 @@ ff_hot  ff      1.08 V 85 C        bcs
 =========
 
 The table gives the worst figure of each row at each corner, from the CI run
-(.ci/run on a clean clone of commit 37bf4a3). Every filter row simulates the drawn gyrator's extracted netlist (capacitance
+(.ci/run on a clean clone of commit 0adbcb8). That run ended in SIGNOFF FAIL
+for tatune, because its test-mode run at ff_cold reached the bench's 30-minute
+time-out after its transient, so the hysteresis and count rows have no
+figure at ff_cold; section 6 gives that corner from the CI run of commit
+8a56b8a, whose test-mode runs are the same. Every filter row simulates the drawn gyrator's extracted netlist (capacitance
 only) with the other blocks from their schematics and the kit's estimated wire
 loads. The model rows come from the characterised model at the same corner,
 and the counter and flow rows from its RTL and routed layout, which no process
@@ -128,37 +132,40 @@ bold misses its limit, and signoff/pending gives its reason.
 ===================  ===============  ====  ==========  ==========  ==========  =========  =========
 Row                  Limit            Unit  tt          ss_cold     ss_hot      ff_cold    ff_hot
 ===================  ===============  ====  ==========  ==========  ==========  =========  =========
-edge                 0.96 to 1.04     MHz   1.002       1.001       1.008       0.9954     0.9992
-stopband             at least 18      dB    22.81       23          23          22.65      22.64
+edge                 0.96 to 1.04     MHz   1.002       1.001       1.007       0.9954     0.9992
+stopband             at least 18      dB    22.81       23          23          22.65      22.65
 noise                at most 250      uV    125.3       98.87       127.7       124.8      151
 noise_stretch        at most 180      uV    125.3       98.87       127.7       124.8      151
 hd3                  at most -38      dBc   -47.82      -43.11      -45.75      -52.63     -49.39
 hd3_stretch          at most -45      dBc   -47.82      **-43.11**  -45.75      -52.63     -49.39
 cm_phase_margin      at least 55      deg   86.44       86.77       87.65       84.87      86.33
-testmode_start       at most 20       us    8.769       9.507       8.86        9.381      11.19
-testmode_edge        at most 3        %     0.177       0.072       0.294       0.064      0.461
+testmode_start       at most 20       us    8.135       6.944       8.201       8.61       10.07
+testmode_edge        at most 3        %     0.221       0.251       0.146       0.09       0.632
 power                at most 1.2      mW    0.6674      -           -           -          -
 function_tt_pass     -1 to 1          dB    -0.21       -           -           -          -
-function_tt_reject   at least 18      dB    23          -           -           -          -
+function_tt_reject   at least 18      dB    23.01       -           -           -          -
 function_pass        -1 to 1          dB    -0.21       -0.107      -0.096      -0.43      -0.16
-function_reject      at least 18      dB    23          23.24       23.3        22.78      22.81
-loop_phase_margin    at least 55      deg   62.54       62.34       68.66       57.65      64.74
-startup              at most 10       us    1.071       1.119       1.577       0.962      1.416
-model_edge           at most 2        %     0.03488     0.02048     0.0005036   0.02682    0.04836
+function_reject      at least 18      dB    23.01       23.24       23.3        22.79      22.82
+loop_phase_margin    at least 55      deg   60.54       59.7        63.31       57.14      61.89
+startup              at most 10       us    1.071       1.136       1.553       0.962      1.434
+model_edge           at most 2        %     0.03544     0.02085     0.0005328   0.0257     0.04946
 counter_bench        at most 0              0           -           -           -          -
 counter_reset        at most 0              0           -           -           -          -
 flow_slack           at least 0       ns    0.1506      -           -           -          -
 flow_routing         at most 0              0           -           -           -          -
 cm_dip_recovery      at most 10       us    -           0.014       -           0          -
 follower_headroom    at least 50      mV    376.4       437.3       347.6       401.2      283.8
-mirror_headroom      at least 50      mV    **-40.4**   **-41.5**   **-36.6**   **-37.7**  **-38.7**
+mirror_headroom      at least 50      mV    **-40.4**   **-41.5**   **-36.6**   **-37.6**  **-38.6**
 twotone_im3          at most -40      dBc   **-31.14**  **-26.15**  **-29.45**  **-34**    **-33.4**
-xtest_headroom       at least 50      mV    342.3       429.2       308         373.8      218
-testmode_amplitude   30 to 120        mV    61.08       47.64       57.54       67.95      71.04
-testmode_growth      at least 110000  1/s   2.926e+05   2.814e+05   3.344e+05   2.638e+05  2.37e+05
-testmode_hysteresis  0 to 0.2               0.1386      0.1512      0.1113      0.1315     0.0981
-model_edge_window    0.96 to 1.04     MHz   1.001       1.001       1.008       0.9957     0.9987
-testmode_count       -1 to 1                0.213       0.234       0.293       0.169      0.327
+incm_gain            at most 0.5      dB    **0.9152**  **1.336**   0.3247      **1.907**  **0.604**
+incm_edge            at most 1        %     0.033       0.0621      0.0067      0.0669     0.0172
+xtest_headroom       at least 50      mV    342.4       429.3       308.2       373.9      218.8
+testmode_amplitude   30 to 120        mV    64.6        54.99       65.86       67.85      76.72
+testmode_growth      at least 110000  1/s   2.941e+05   2.837e+05   3.34e+05    2.671e+05  2.526e+05
+testmode_hysteresis  0 to 0.2               0.0786      0.0844      0.0385      -          0.0352
+testmode_trip_band   at most 0.25           0.1892      0.1985      0.1586      0.1862     0.1393
+model_edge_window    0.96 to 1.04     MHz   1.001       1.001       1.007       0.9956     0.9987
+testmode_count       -1 to 1                0.252       0.29        0.377       -          0.37
 rppd_noise           0.9 to 1.1             1           1           1           1          1
 rhigh_noise          0.9 to 1.1             1.002       1.003       1.002       1.002      1.001
 ===================  ===============  ====  ==========  ==========  ==========  =========  =========
@@ -166,15 +173,18 @@ rhigh_noise          0.9 to 1.1             1.002       1.003       1.002       
 .. corners end
 
 The mismatch rows use fixed-seed samples in the same run. Over 8 samples at
-tt the edge lies between 0.962 and 1.026 MHz (edge_mismatch), a sigma over
-mean of 2.02% (edge_sigma). Over 8 samples at ff_cold it lies between 0.930
-and 1.040 MHz (edge_mismatch_ff_cold), a sigma over mean of 3.51%
-(edge_sigma_ff_cold). Over 4 samples at tt the test mode starts within 5.6 to
-11.6 us (testmode_mismatch).
+tt the edge lies between 0.966 and 1.015 MHz (edge_mismatch), a sigma over
+mean of 1.87% (edge_sigma). Over 8 samples at ff_cold it lies between 0.930
+and 1.028 MHz (edge_mismatch_ff_cold), a sigma over mean of 3.68%
+(edge_sigma_ff_cold), and 4 of the 8 fall below 0.96 MHz. Over 4 samples at
+tt the test mode starts within 6.9 to 10.5 us (testmode_mismatch), and over
+4 samples at ss_cold within 5.4 to 10.0 us (testmode_mismatch_ss_cold), where
+the slicer's trip band is at most 0.231 of the swing with at least 16.2 mV
+from a trip to a peak (testmode_trip_band_ss_cold).
 
 .. offset begin
 
-The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 1.84 mV and a 3 sigma of 18.18 mV, with samples from -5.26 to 13.31 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 2.84 mV and a 3 sigma of 14.56 mV, with samples from -2.44 to 12.27 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
 
 .. offset end
 
@@ -210,13 +220,13 @@ The table gives each pair of samples at tt, first sample minus second, from the 
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
 Pair  Samples  Edge %  Gain dB 500 kHz  Phase deg 500 kHz  IRR dB 500 kHz  Gain dB 900 kHz  Phase deg 900 kHz  IRR dB 900 kHz
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
-1     1 - 2    -0.071  -0.2457          +0.649             36.3            -0.3599          +2.026             31.3
-2     3 - 4    +2.044  +0.0163          +1.024             40.9            +0.3223          +3.882             28.3
-3     5 - 6    +3.285  -0.2415          +2.031             32.9            +0.2084          +7.457             23.6
-4     7 - 8    +4.996  +0.0413          +2.837             32.1            +0.8150          +10.428            19.8
+1     1 - 2    +0.148  -0.3144          +0.847             34.2            -0.3937          +2.942             29.3
+2     3 - 4    +1.635  +0.0165          +0.676             44.5            +0.3065          +2.571             30.9
+3     5 - 6    -5.041  -0.1891          -2.923             31.1            -0.8708          -10.616            19.5
+4     7 - 8    +1.984  +0.0062          +1.072             40.6            +0.2935          +4.118             28.0
 ====  =======  ======  ===============  =================  ==============  ===============  =================  ==============
 
-Over the 4 pairs the edge difference has a sigma of 3.160% about zero, and the least image rejection is 19.8 dB (pair 4 at 900 kHz).
+Over the 4 pairs the edge difference has a sigma of 2.830% about zero, and the least image rejection is 19.5 dB (pair 3 at 900 kHz).
 
 .. iq end
 
@@ -237,11 +247,11 @@ The table gives the model and the filter at each corner.
 =======  ==============  ===============  =======  =======================  ======================  ======
 Corner   Model edge MHz  Filter edge MHz  Error %  Noise uV model / filter  HD3 dBc model / filter  Ratio
 =======  ==============  ===============  =======  =======================  ======================  ======
-tt       1.0012          1.0015           0.035    120.0 / 125.3            -47.2 / -47.8           1.0419
-ss_cold  1.0008          1.0010           0.020    94.2 / 98.9              -42.6 / -43.1           1.0432
-ss_hot   1.0075          1.0075           0.001    121.6 / 127.7            -46.0 / -45.8           1.0498
-ff_cold  0.9957          0.9954           0.027    120.3 / 124.8            -48.1 / -52.6           1.0351
-ff_hot   0.9987          0.9992           0.048    145.1 / 151.0            -49.8 / -49.4           1.0406
+tt       1.0012          1.0015           0.035    120.0 / 125.3            -47.2 / -47.8           1.0428
+ss_cold  1.0008          1.0010           0.021    94.2 / 98.9              -42.6 / -43.1           1.0434
+ss_hot   1.0075          1.0075           0.001    121.6 / 127.6            -46.0 / -45.8           1.0544
+ff_cold  0.9956          0.9954           0.026    120.3 / 124.8            -48.1 / -52.6           1.0352
+ff_hot   0.9987          0.9992           0.049    145.1 / 151.0            -49.8 / -49.4           1.0404
 =======  ==============  ===============  =======  =======================  ======================  ======
 
 The model's HD3 at ff_cold is 4.5 dB worse than the transistors'. The other
@@ -300,22 +310,21 @@ the rising less the falling trip level while the ladder oscillates, over the
 settled swing at the slicer's input, and the margin column the least distance
 from a trip to the swing's peak.
 
-The table gives the test mode at each corner (testmode bench, the CI run). The
+The table gives the test mode at each corner (testmode bench, the CI run of
+commit 8a56b8a, whose other figures the CI run of commit 0adbcb8 repeats). The
 ratio comes from the model characterised in the same bench at that corner, and
 the counter runs under d_cosim in Icarus on the transistor slicer's output
 with a 20 MHz clock from a 50 Ohm source, over a window of 600 cycles.
 
-The table gives the figures at each corner.
-
-=======  ========  ========  ======  ============  ========  ==============  =====  ===========
-Corner   Edge MHz  fosc kHz  Ratio   Edge error %  Start us  Amplitude mVpp  Count  Count error
-=======  ========  ========  ======  ============  ========  ==============  =====  ===========
-tt       1.0015    959.6     1.0419  0.18          8.8       61.1            29     +0.21
-ss_cold  1.0010    958.9     1.0432  0.07          9.5       47.6            29     +0.23
-ss_hot   1.0075    956.9     1.0498  0.29          8.9       57.5            29     +0.29
-ff_cold  0.9954    961.0     1.0351  0.06          9.4       68.0            29     +0.17
-ff_hot   0.9992    955.8     1.0406  0.46          11.2      71.0            29     +0.33
-=======  ========  ========  ======  ============  ========  ==============  =====  ===========
+=======  ========  ========  ======  ============  ========  ==============  =========  =========  =====  ===========
+Corner   Edge MHz  fosc kHz  Ratio   Edge error %  Start us  Amplitude mVpp  Trip band  Margin mV  Count  Count error
+=======  ========  ========  ======  ============  ========  ==============  =========  =========  =====  ===========
+tt       1.0015    958.3     1.0428  0.22          8.1       64.6            0.189      26.1       29     +0.25
+ss_cold  1.0010    957.0     1.0434  0.25          6.9       55.0            0.199      21.7       29     +0.29
+ss_hot   1.0075    954.1     1.0544  0.15          8.2       65.9            0.159      27.4       29     +0.38
+ff_cold  0.9954    960.7     1.0352  0.09          8.6       67.8            0.186      27.8       29     +0.18
+ff_hot   0.9992    954.3     1.0404  0.63          10.1      76.7            0.139      33.0       29     +0.37
+=======  ========  ========  ======  ============  ========  ==============  =========  =========  =====  ===========
 
 The test-mode start is drawn below at the typical corner.
 
@@ -370,20 +379,20 @@ twotone_im3             -26.2 dBc at ss_cold, -29.5 at ss_hot, -31.1 at tt,
                         two tones' sum. A redesign that raised the masters met
                         the row but missed the pass gain (design failures,
                         section 24).
-edge_sigma              the edge's sigma over mean is 2.02% over the 8 samples
-                        at tt (0.962 to 1.026 MHz) against 0.8%. The triode
+edge_sigma              the edge's sigma over mean is 1.87% over the 8 samples
+                        at tt (0.966 to 1.015 MHz) against 0.8%. The triode
                         pair's threshold over its overdrive and the common-mode
                         amplifier's offset set most of it (design failures,
                         sections 17 and 24).
-edge_sigma_ff_cold      3.51% over the 8 samples at ff_cold (0.930 to
-                        1.040 MHz) against 1.0%. The tuned triode overdrive is
+edge_sigma_ff_cold      3.68% over the 8 samples at ff_cold (0.930 to
+                        1.028 MHz) against 1.0%. The tuned triode overdrive is
                         lowest there, so the same mismatch spreads the edge
                         most.
-edge_mismatch_ff_cold   1 of the 8 samples at ff_cold lies outside 0.96 to
-                        1.04 MHz (0.930 MHz), from the same spread.
+edge_mismatch_ff_cold   4 of the 8 samples at ff_cold lie outside 0.96 to
+                        1.04 MHz (0.930 to 0.957 MHz), from the same spread.
 edge_mismatch_sigma     the plan's sigma of 0.8% at tt and 1.0% at ff_cold,
                         which the two sigma rows carry.
-excess_phase            0.55 to 1.27 degrees a cell at 1 MHz against the plan's
+excess_phase            0.56 to 1.28 degrees a cell at 1 MHz against the plan's
                         0.5 degree. The model carries it, so the test-mode ratio
                         and the edge follow.
 incm_gain               the DC gain moves by 1.91 dB at ff_cold, 1.34 at
@@ -393,4 +402,10 @@ incm_gain               the DC gain moves by 1.91 dB at ff_cold, 1.34 at
                         sources follow the input. A tracker of that gate met
                         the row but draws its current from the vtune pin
                         (design failures, section 26).
+ci_time                 .ci/run on a clean clone takes 89 to 90 minutes on 8 cores
+                        against 25 minutes. The 13 test-mode transients carry
+                        the tester clock's edges into the co-simulated
+                        counter, and replaying the slicer's edges after the
+                        transient uncovered a time-step stop at the bias core
+                        in the mismatch samples (design failures, section 28).
 ======================= ==========================================================

@@ -267,8 +267,9 @@ of the tatune architecture, section 10. The table lists the cases on the edge
 spread, the linearity near the edge, the test cell, the slicer, the loops, the
 input common mode, the offset, the layout and the rule measure. S marks a case
 that costs yield or linearity in a product, and M one of report or layout.
-Figures come from the CI run of this tree, schematic cells with the drawn
-gyrator extracted, unless stated.
+Figures come from the last CI run (a clean clone of commit 0adbcb8, which
+ended in SIGNOFF FAIL when its test-mode run at ff_cold reached the bench's
+time-out), schematic cells with the drawn gyrator extracted, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -289,8 +290,8 @@ gyrator extracted, unless stated.
        sigma rows at tt and ff_cold. A redesign with three times the triode
        area hardly lowered the sigma at tt, since the common-mode
        amplifier's offset moves the transconductance as well (design
-       failures, sections 17 and 24). Sigma is 2.02% at tt and 3.51% at
-       ff_cold, and the edges of an I/Q pair differ by 3.16% sigma over 4
+       failures, sections 17 and 24). Sigma is 1.87% at tt and 3.68% at
+       ff_cold, and the edges of an I/Q pair differ by 2.83% sigma over 4
        pairs (datasheet, section 4.1).
      - edge_mismatch (tt) and edge_mismatch_ff_cold, edge_sigma and
        edge_sigma_ff_cold, all of 8 samples and listed in signoff/pending
@@ -345,7 +346,11 @@ gyrator extracted, unless stated.
        device (40 fF and 20 fF) raised it to 62.5 degrees, at the cost of
        xtest's excess phase (2.58 degrees at tt), which the model carries.
        The least margin is xgl's, 60.54 degrees at tt and 57.14 degrees at
-       ff_cold.
+       ff_cold. Near the clip at ff_hot the clipped half's loop stays below a
+       gain of 1 (0.87 at its peak), so it is reported rather than measured.
+       The margin is read at the crossing, in (-360, 0], because the
+       test-mode resonance inside xtest's loops turns their phase a full
+       turn near 1 MHz (design failures, section 29).
      - loop_phase_margin, the least of all loops, at every corner
    * - M6
      - Every bench drove the input at exactly v(vcm), while 20 to 47 mV of
@@ -364,7 +369,7 @@ gyrator extracted, unless stated.
        neither the README nor the datasheet.
      - M
      - make results writes its mean and 3 sigma with the run into both. The
-       CI run gives a mean of 1.84 mV and a 3 sigma of 18.18 mV.
+       CI run gives a mean of 2.84 mV and a 3 sigma of 14.56 mV.
      - offset (8 samples at tt), printed only
    * - M8
      - The triode pair stood in one row as one unit a device, and the mirror

@@ -490,7 +490,21 @@ same deck took 507 s.
    the co-simulation, under which these samples ran through, and ci_time
    stays in signoff/pending. The stop at core_stack (the node between the
    two halves of the bias core's stacked pmos diode) is the next thing to
-   find before the replay can stand.
+   find before the replay can stand. Looser current tolerance points at
+   it: under gear with abstol = 1e-10 (ngspice's default is 1e-12) the
+   replayed sample 2 ran through in 7.5 minutes, while reltol = 1e-3 with
+   the default abstol still stopped, at 23.4 us. Under the same abstol samples 1
+   and 3 ran through in about 5.5 minutes each but sample 4 stopped at
+   25.5 us, so the tolerance does not remove it either.
+
+On a 2 GHz machine with 8 runs at once, each test-mode run took 24 to 28
+minutes in the CI run of the trip-band tree (89 min 37 s in all), and 26 to
+30 minutes in the next (88 min 48 s in all), where the run at ff_cold
+reached the bench's 30 minute time-out while it measured the slicer alone,
+after its transient: that CI run ended in SIGNOFF FAIL, with an error on the
+seven test-mode rows at ff_cold.
+The bench now has 45 minutes; the cure for the time is the replay once the
+stop at core_stack is found.
 
 29 A loop margin a turn off at ss_hot
 =====================================

@@ -64,9 +64,13 @@ production tester. Every port is synchronous to clk except rst_n and osc.
 
 ## Results
 
-The table below comes from `signoff run signoff/tatune.toml` on this tree, at
-the five corners of the specification: tt, ss_cold, ss_hot, ff_cold and
-ff_hot. Every filter row simulates the drawn gyrator's extracted netlist
+The table below comes from `signoff run signoff/tatune.toml` in the last CI
+run (.ci/run on a clean clone of commit 0adbcb8), at the five corners of the
+specification: tt, ss_cold, ss_hot, ff_cold and ff_hot. That run ended in
+SIGNOFF FAIL for tatune: its test-mode run at ff_cold reached the bench's
+30-minute time-out after its transient, so the hysteresis and count rows have
+no figure there. Since then the bench has 45 minutes, and no circuit or bench
+has changed. Every filter row simulates the drawn gyrator's extracted netlist
 (capacitance only) and the other blocks from their schematics with estimated
 wire loads. Mismatch rows use 8 or 4 fixed-seed samples at the typical corner,
 and the edge rows also 8 at ff_cold.
@@ -78,26 +82,26 @@ signoff/gyrator.toml.
 <!-- results begin -->
 | Row | Limit | Unit | Typical | Worst | At | Status |
 |---|---|---|---|---|---|---|
-| edge | 0.96 to 1.04 | MHz | 1.00154 | 1.00751 | ss_hot | met |
-| stopband | at least 18 | dB | 22.806 | 22.644 | ff_hot | met |
-| noise | at most 250 | uV | 125.26 | 151.02 | ff_hot | met |
-| noise_stretch | at most 180 | uV | 125.26 | 151.02 | ff_hot | met (stretch) |
+| edge | 0.96 to 1.04 | MHz | 1.00151 | 1.00749 | ss_hot | met |
+| stopband | at least 18 | dB | 22.809 | 22.647 | ff_hot | met |
+| noise | at most 250 | uV | 125.27 | 151.03 | ff_hot | met |
+| noise_stretch | at most 180 | uV | 125.27 | 151.03 | ff_hot | met (stretch) |
 | hd3 | at most -38 | dBc | -47.82 | -43.11 | ss_cold | met |
 | hd3_stretch | at most -45 | dBc | -47.82 | -43.11 | ss_cold | missed (stretch) |
 | cm_phase_margin | at least 55 | deg | 86.44 | 84.87 | ff_cold | met |
-| testmode_start | at most 20 | us | 8.769 | 11.194 | ff_hot | met |
-| testmode_edge | at most 3 | % | 0.177 | 0.461 | ff_hot | met |
+| testmode_start | at most 20 | us | 8.135 | 10.071 | ff_hot | met |
+| testmode_edge | at most 3 | % | 0.221 | 0.632 | ff_hot | met |
 | power | at most 1.2 | mW | 0.6674 | 0.6674 | tt | met |
 | function_tt_pass | -1 to 1 | dB | -0.21 | -0.21 | tt | met |
-| function_tt_reject | at least 18 | dB | 23.004 | 23.004 | tt | met |
+| function_tt_reject | at least 18 | dB | 23.007 | 23.007 | tt | met |
 | function_pass | -1 to 1 | dB | -0.21 | -0.43 | ff_cold | met |
-| function_reject | at least 18 | dB | 23.004 | 22.782 | ff_cold | met |
-| loop_phase_margin | at least 55 | deg | 62.54 | 57.65 | ff_cold | met |
-| startup | at most 10 | us | 1.071 | 1.577 | ss_hot | met |
-| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96226 | tt sample 8 | met |
-| testmode_mismatch | at most 20 | us |  | 11.615 | tt sample 2 | met |
+| function_reject | at least 18 | dB | 23.007 | 22.785 | ff_cold | met |
+| loop_phase_margin | at least 55 | deg | 60.54 | 57.14 | ff_cold | met |
+| startup | at most 10 | us | 1.071 | 1.553 | ss_hot | met |
+| edge_mismatch | 0.96 to 1.04 | MHz |  | 0.96551 | tt sample 5 | met |
+| testmode_mismatch | at most 20 | us |  | 10.453 | tt sample 2 | met |
 | offset | none | mV | | | | printed only, no limit |
-| model_edge | at most 2 | % | 0.0348823 | 0.0483599 | ff_hot | met |
+| model_edge | at most 2 | % | 0.0354362 | 0.0494645 | ff_hot | met |
 | counter_bench | at most 0 |  | 0 | 0 | tt | met |
 | counter_reset | at most 0 |  | 0 | 0 | tt | met |
 | flow_slack | at least 0 | ns | 0.1506 | 0.1506 | tt | met |
@@ -106,22 +110,28 @@ signoff/gyrator.toml.
 | follower_headroom | at least 50 | mV | 376.4 | 283.8 | ff_hot | met |
 | mirror_headroom | at least 50 | mV | -40.4 | -41.5 | ss_cold | missed |
 | twotone_im3 | at most -40 | dBc | -31.14 | -26.15 | ss_cold | missed |
-| xtest_headroom | at least 50 | mV | 342.3 | 218 | ff_hot | met |
-| testmode_amplitude | 30 to 120 | mV | 61.08 | 47.64 | ss_cold | met |
-| testmode_growth | at least 110000 | 1/s | 292600 | 237000 | ff_hot | met |
-| testmode_hysteresis | 0 to 0.2 |  | 0.1386 | 0.1512 | ss_cold | met |
-| model_edge_window | 0.96 to 1.04 | MHz | 1.00119 | 1.00752 | ss_hot | met |
-| testmode_count | -1 to 1 |  | 0.213 | 0.327 | ff_hot | met |
-| edge_mismatch_ff_cold | 0.96 to 1.04 | MHz |  | 0.93005 | ff_cold sample 8 | missed |
-| edge_sigma | at most 0.008 |  |  | 0.0201571 | tt, sigma/mean of 8 samples | missed |
-| edge_sigma_ff_cold | at most 0.01 |  |  | 0.0350798 | ff_cold, sigma/mean of 8 samples | missed |
+| incm_gain | at most 0.5 | dB | 0.9152 | 1.9066 | ff_cold | missed |
+| incm_edge | at most 1 | % | 0.033 | 0.0669 | ff_cold | met |
+| xtest_headroom | at least 50 | mV | 342.4 | 218.8 | ff_hot | met |
+| testmode_amplitude | 30 to 120 | mV | 64.6 | 54.99 | ss_cold | met |
+| testmode_growth | at least 110000 | 1/s | 294100 | 252600 | ff_hot | met |
+| testmode_hysteresis | 0 to 0.2 |  | 0.0786 | 0.0352 | ff_hot | met elsewhere; no figure at ff_cold (not printed) |
+| testmode_trip_band | at most 0.25 |  | 0.1892 | 0.1985 | ss_cold | met |
+| testmode_trip_band_mismatch | at most 0.25 |  |  | 0.2158 | tt sample 4 | met |
+| testmode_trip_band_ss_cold | at most 0.25 |  |  | 0.2314 | ss_cold sample 4 | met |
+| model_edge_window | 0.96 to 1.04 | MHz | 1.00116 | 1.00749 | ss_hot | met |
+| testmode_count | -1 to 1 |  | 0.252 | 0.377 | ss_hot | met elsewhere; no figure at ff_cold (not printed) |
+| edge_mismatch_ff_cold | 0.96 to 1.04 | MHz |  | 0.93044 | ff_cold sample 5 | missed |
+| edge_sigma | at most 0.008 |  |  | 0.0187466 | tt, sigma/mean of 8 samples | missed |
+| edge_sigma_ff_cold | at most 0.01 |  |  | 0.0368287 | ff_cold, sigma/mean of 8 samples | missed |
+| testmode_mismatch_ss_cold | at most 20 | us |  | 9.987 | ss_cold sample 2 | met |
 | rppd_noise | 0.9 to 1.1 |  | 1 | 1.00001 | ss_cold | met |
 | rhigh_noise | 0.9 to 1.1 |  | 1.0018 | 1.00337 | ss_cold | met |
 <!-- results end -->
 
 <!-- offset begin -->
 
-The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 1.84 mV and a 3 sigma of 18.18 mV, with samples from -5.26 to 13.31 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
+The untrimmed differential output offset (row offset) over 8 fixed-seed mismatch samples at tt has a mean of 2.84 mV and a 3 sigma of 14.56 mV, with samples from -2.44 to 12.27 mV (signoff run of signoff/tatune.toml, schematic cells with the extracted gyrator).
 
 <!-- offset end -->
 
