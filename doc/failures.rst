@@ -495,7 +495,12 @@ same deck took 507 s.
    replayed sample 2 ran through in 7.5 minutes, while reltol = 1e-3 with
    the default abstol still stopped, at 23.4 us. Under the same abstol samples 1
    and 3 ran through in about 5.5 minutes each but sample 4 stopped at
-   25.5 us, so the tolerance does not remove it either.
+   25.5 us, so the tolerance does not remove it either. With the kit's
+   mismatch switched off (mm_ok = 0) on the two halves of the stacked
+   diode, or on every device of the bias cell, sample 4 under gear ran
+   through (it stops at 6.9 us otherwise), but that also moves vbp by
+   2 mV and with it every operating point, so it does not single out the
+   two devices.
 
 On a 2 GHz machine with 8 runs at once, each test-mode run took 24 to 28
 minutes in the CI run of the trip-band tree (89 min 37 s in all), and 26 to
